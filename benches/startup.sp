@@ -13,8 +13,8 @@ cvref vref 0 1p
 xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 
 .control
-save v(vdd) v(en) v(vref) v(xdut.xloops.xsu.su) i(vsup)
-+ @m.xdut.xloops.xsu.xmi.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(en) v(vref) v(xdut.xloops.xsu.su) i(vsup) v(xdut.xloops.a) v(xdut.xloops.xsu.r)
++ @m.xdut.xloops.xsu.xmi.msky130_fd_pr__nfet_01v8[id] @m.xload.msky130_fd_pr__nfet_01v8[id]
 + @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
 tran 20n 130u 0 50n uic
 
@@ -25,8 +25,11 @@ let su = v(xdut.xloops.xsu.su)
 let isu = @m.xdut.xloops.xsu.xmi.msky130_fd_pr__nfet_01v8[id]
 let ibranch = @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] + @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
 let idd = -i(vsup)
+let a = v(xdut.xloops.a)
+let replica = v(xdut.xloops.xsu.r)
+let iout = @m.xload.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vdd en vref isu ibranch su idd
+wrdata startup.dat vdd en vref isu ibranch su idd a replica iout
 .endc
 .end

@@ -14,6 +14,7 @@ HOLD_DELAY = 25e-6
 RAMP_THRESHOLD = 0.01
 OFF_SHARE = 0.3
 EDGE_GUARD = 1e-6
+SETTLED_SPAN = 2e-6
 
 
 def near_nominal(value):
@@ -46,8 +47,18 @@ def hold_windows(time, ramp_start, fall, rise):
     return windows
 
 
+def settled_margin(time, a, replica, ends):
+    # mean of A minus the replica over the last 2 us before each end, the worse of the two
+    margins = [time_mean(time, a - replica, end - SETTLED_SPAN, end) for end in ends]
+    return min(margins) * 1e3
+
+
+def peak(values, windows):
+    return max(np.max(values[inside]) for inside in windows)
+
+
 def measure(data):
-    require(data, "time", "vdd", "en", "vref", "isu", "ibranch", "su", "idd")
+    require(data, "time", "vdd", "en", "vref", "isu", "ibranch", "su", "idd", "a", "replica", "iout")
     time, vdd, vref = data["time"], data["vdd"], data["vref"]
     check_increasing(time, "time", strict=False)
 
@@ -105,6 +116,10 @@ def measure(data):
     else:
         share = FAILS_MIN_LIMIT
 
+    # settled release margin and the peaks of power-up and restart
+    margin = settled_margin(time, data["a"], data["replica"], [time[fall_index], time[-1]])
+    events = [(time >= ramp_start) & (time <= time[fall_index]), time >= rise]
+
     off_start = fall + (1 - OFF_SHARE) * (rise - fall)
     figures = {
         "t_start_us": float(start_us),
@@ -113,6 +128,9 @@ def measure(data):
         "i_su_na": float(injected),
         "release_share": float(share),
         "idd_off_na": time_mean(time, data["idd"], off_start, rise) * 1e9,
+        "release_margin_mv": float(margin),
+        "vref_peak_v": float(peak(vref, events)),
+        "iout_peak_ua": float(peak(data["iout"], events) * 1e6),
     }
     return figures, notes
 

@@ -12,7 +12,11 @@ TAU_START = 2 * US
 TAU_ENABLE = 1.5 * US
 
 
-def record(dead=False, bumps=(), leaks=(0.2e-9, 0.2e-9)):
+MARGINS = (0.031, 0.027)
+KICKS = ((8 * US, 0.9, 14e-6), (152 * US, 0.7, 9e-6))
+
+
+def record(dead=False, bumps=(), leaks=(0.2e-9, 0.2e-9), margins=MARGINS, kicks=KICKS):
     time = np.round(np.arange(0, 200 * US, 0.1 * US), 12)
     vdd = 1.8 * np.clip((time - RAMP) / (5 * US), 0, 1)
     en = vdd * (1 - np.clip((time - 100 * US) / (0.2 * US), 0, 1) + np.clip((time - 150 * US) / (0.2 * US), 0, 1))
@@ -25,8 +29,24 @@ def record(dead=False, bumps=(), leaks=(0.2e-9, 0.2e-9)):
     vref[after] = start + (0.5 - start) * (1 - np.exp(-(time[after] - RISE) / TAU_ENABLE))
     for at, deviation in bumps:
         vref[np.argmin(np.abs(time - at))] *= 1 + deviation
+    ibranch = 10e-6 * vref / 0.5
+
+    # one-sample overshoots of VREF and IOUT
+    iout = 5e-6 * vref / 0.5
+    for at, vref_peak, iout_peak in kicks:
+        index = np.argmin(np.abs(time - at))
+        vref[index] = vref_peak
+        iout[index] = iout_peak
+
+    # node A sits a known margin above the replica once each start has settled
+    a = 0.7 * np.clip(vdd / 0.9, 0, 1)
+    replica = a - np.where(time <= FALL, margins[0], margins[1])
+    replica[low] = 0.6
+
     if dead:
         vref[:] = 0.0
+        ibranch[:] = 0.0
+        iout[:] = 0.0
 
     su = vdd * (1 - np.clip((time - 6 * US) / (0.2 * US), 0, 1))
     isu = np.where(time < RELEASE, -50e-9, -leaks[0])
@@ -36,8 +56,8 @@ def record(dead=False, bumps=(), leaks=(0.2e-9, 0.2e-9)):
         isu[:] = -50e-9
     idd = np.where(low, 50e-9, 30e-6)
     idd[low & (time > FALL + 0.7 * (RISE - FALL))] = 5e-9
-    return {"time": time, "vdd": vdd, "en": en, "vref": vref, "isu": isu,
-            "ibranch": 10e-6 * vref / 0.5, "su": su, "idd": idd}
+    return {"time": time, "vdd": vdd, "en": en, "vref": vref, "isu": isu, "ibranch": ibranch, "su": su, "idd": idd,
+            "a": a, "replica": replica, "iout": iout}
 
 
 def test_settling_from_the_ramp_and_from_en(scripts):
@@ -113,3 +133,57 @@ def test_failed_restart_after_en_fails(scripts, stuck_at):
     assert figures["i_su_na"] == 1e6
     assert figures["vref_dev_pct"] == pytest.approx(100 * (1 - stuck_at / 0.5))
     assert any("enable" in note for note in notes)
+
+
+@pytest.mark.parametrize("margins", [(0.031, 0.027), (0.027, 0.031)])
+def test_release_margin_takes_the_worse_start(scripts, margins):
+    figures, _ = scripts.startup.measure(record(margins=margins))
+    assert figures["release_margin_mv"] == pytest.approx(27.0, rel=1e-6)
+
+
+def test_replica_above_a_gives_a_negative_margin(scripts):
+    figures, _ = scripts.startup.measure(record(margins=(-0.004, 0.027)))
+    assert figures["release_margin_mv"] == pytest.approx(-4.0, rel=1e-6)
+
+
+def test_margin_is_taken_settled_not_at_release(scripts):
+    data = record()
+    data["replica"][(data["time"] > 20 * US) & (data["time"] < 90 * US)] += 0.05
+    figures, _ = scripts.startup.measure(data)
+    assert figures["release_margin_mv"] == pytest.approx(27.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("kicks", [KICKS, ((8 * US, 0.7, 9e-6), (152 * US, 0.9, 14e-6))])
+def test_peaks_take_the_larger_start(scripts, kicks):
+    figures, _ = scripts.startup.measure(record(kicks=kicks))
+    assert figures["vref_peak_v"] == pytest.approx(0.9)
+    assert figures["iout_peak_ua"] == pytest.approx(14.0)
+
+
+def test_peaks_leave_out_the_time_with_en_low(scripts):
+    figures, _ = scripts.startup.measure(record(kicks=KICKS + ((120 * US, 1.5, 40e-6),)))
+    assert figures["vref_peak_v"] == pytest.approx(0.9)
+    assert figures["iout_peak_ua"] == pytest.approx(14.0)
+
+
+@pytest.mark.parametrize("name", ["a", "replica", "iout"])
+def test_missing_vector_is_an_error(scripts, name):
+    data = record()
+    del data[name]
+    with pytest.raises(DataError, match=f"missing vector {name}"):
+        scripts.startup.measure(data)
+
+
+def test_garbled_or_missing_file_fails(run_script, write_wrdata, tmp_path):
+    path = write_wrdata("startup.dat", record())
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_script("startup")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+    path.unlink()
+    result = run_script("startup")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr

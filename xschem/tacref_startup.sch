@@ -8,11 +8,13 @@ T {startup} 0 -780 0 0 0.4 0.4 {}
 T {enable inverter} 0 -700 0 0 0.3 0.3 {}
 T {always-on bias, off with EN low} 280 -740 0 0 0.3 0.3 {}
 T {long lvt stacks} 280 -700 0 0 0.3 0.3 {}
-T {1/10 of a unit feeds the replica} 840 -700 0 0 0.3 0.3 {}
+T {the replica feed passes MS3N, which G cuts off once the core draws current} 280 100 0 0 0.3 0.3 {}
+T {1/20 of a unit feeds the replica} 840 -700 0 0 0.3 0.3 {}
 T {replica is one pnp unit, as Q1} 840 -660 0 0 0.3 0.3 {}
-T {hysteresis: 1/20 unit more while injecting} 1080 -320 0 0 0.3 0.3 {}
+T {hysteresis: 1/10 unit more while injecting} 1080 -320 0 0 0.3 0.3 {}
+T {switched at its source to keep the leak off R at 125 C} 1080 -280 0 0 0.3 0.3 {}
 T {comparator} 1400 -700 0 0 0.3 0.3 {}
-T {lvt pair 4/4 and loads 2/4, long for gain at a 0.2 uA tail} 1400 -660 0 0 0.3 0.3 {}
+T {lvt pair 4/4, loads 1/8: low load gm keeps their offset small at the input} 1400 -660 0 0 0.3 0.3 {}
 T {inverters to the injector gate} 1960 -700 0 0 0.3 0.3 {}
 T {injector} 2520 -480 0 0 0.3 0.3 {}
 T {0.42/10 limits the kick; held off at VGS = 0} 2520 -120 0 0 0.3 0.3 {}
@@ -50,7 +52,13 @@ C {lab_pin.sym} 260 -200 0 0 {name=l17 lab=ENB}
 C {lab_pin.sym} 300 -230 0 1 {name=l18 lab=RB}
 N 300 -200 380 -200 {lab=VDD}
 C {lab_pin.sym} 380 -200 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 300 -170 0 1 {name=l20 lab=R}
+C {lab_pin.sym} 300 -170 0 1 {name=l20 lab=RC}
+C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=MS3N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 0 0 0 {name=l96 lab=G}
+C {lab_pin.sym} 300 -30 0 1 {name=l97 lab=RC}
+N 300 0 380 0 {lab=VSS}
+C {lab_pin.sym} 380 0 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 300 30 0 1 {name=l99 lab=R}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -600 0 0 {name=MS4A W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -600 0 0 {name=l21 lab=ENB}
 C {lab_pin.sym} 580 -630 0 1 {name=l22 lab=VDD}
@@ -75,7 +83,7 @@ C {lab_pin.sym} 580 -30 0 1 {name=l34 lab=NS}
 N 580 0 660 0 {lab=VSS}
 C {lab_pin.sym} 660 0 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 580 30 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -600 0 0 {name=MS6 W=4 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -600 0 0 {name=MS6 W=2 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -600 0 0 {name=l37 lab=G}
 C {lab_pin.sym} 860 -630 0 1 {name=l38 lab=VDD}
 N 860 -600 940 -600 {lab=VDD}
@@ -85,25 +93,25 @@ C {sky130_fd_pr/pnp_05v5.sym} 840 0 0 0 {name=QR model=pnp_05v5_W3p40L3p40 m=1 s
 C {lab_pin.sym} 820 0 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 860 -30 0 1 {name=l42 lab=R}
 C {lab_pin.sym} 860 30 0 1 {name=l43 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -600 0 0 {name=MS7 W=2 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1100 -600 0 0 {name=l44 lab=G}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -600 0 0 {name=MS8 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 -600 0 0 {name=l44 lab=OB}
 C {lab_pin.sym} 1140 -630 0 1 {name=l45 lab=VDD}
 N 1140 -600 1220 -600 {lab=VDD}
 C {lab_pin.sym} 1220 -600 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 1140 -570 0 1 {name=l47 lab=RH}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -400 0 0 {name=MS8 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1100 -400 0 0 {name=l48 lab=OB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -400 0 0 {name=MS7 W=4 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 -400 0 0 {name=l48 lab=G}
 C {lab_pin.sym} 1140 -430 0 1 {name=l49 lab=RH}
 N 1140 -400 1220 -400 {lab=VDD}
 C {lab_pin.sym} 1220 -400 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 1140 -370 0 1 {name=l51 lab=R}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=MS11 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=MS11 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -600 0 0 {name=l52 lab=DR}
 C {lab_pin.sym} 1420 -630 0 1 {name=l53 lab=VDD}
 N 1420 -600 1500 -600 {lab=VDD}
 C {lab_pin.sym} 1500 -600 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 1420 -570 0 1 {name=l55 lab=DR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -600 0 0 {name=MS12 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -600 0 0 {name=MS12 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 -600 0 0 {name=l56 lab=DR}
 C {lab_pin.sym} 1700 -630 0 1 {name=l57 lab=VDD}
 N 1700 -600 1780 -600 {lab=VDD}
