@@ -16,6 +16,7 @@ xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 save v(vdd) v(en) v(vref) v(xdut.xloops.xsu.su) i(vsup) v(xdut.xloops.a) v(xdut.xloops.xsu.r)
 + @m.xdut.xloops.xsu.xmi.msky130_fd_pr__nfet_01v8[id] @m.xload.msky130_fd_pr__nfet_01v8[id]
 + @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
++ @m.xdut.xloops.xsu.xms9.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xloops.xsu.xms11.msky130_fd_pr__pfet_01v8_lvt[gm]
 tran 20n 130u 0 50n uic
 
 let vdd = v(vdd)
@@ -28,8 +29,10 @@ let idd = -i(vsup)
 let a = v(xdut.xloops.a)
 let replica = v(xdut.xloops.xsu.r)
 let iout = @m.xload.msky130_fd_pr__nfet_01v8[id]
+let gm_pair = @m.xdut.xloops.xsu.xms9.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_load = @m.xdut.xloops.xsu.xms11.msky130_fd_pr__pfet_01v8_lvt[gm]
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vdd en vref isu ibranch su idd a replica iout
+wrdata startup.dat vdd en vref isu ibranch su idd a replica iout gm_pair gm_load
 .endc
 .end

@@ -48,9 +48,19 @@ def hold_windows(time, ramp_start, fall, rise):
 
 
 def settled_margin(time, a, replica, ends):
-    # mean of A minus the replica over the last 2 us before each end, the worse of the two
     margins = [time_mean(time, a - replica, end - SETTLED_SPAN, end) for end in ends]
     return min(margins) * 1e3
+
+
+def settled_gm_ratio(time, pair, load, ends):
+    # the load's threshold step reaches the comparator input scaled by this ratio
+    ratios = []
+    for end in ends:
+        pair_gm = time_mean(time, pair, end - SETTLED_SPAN, end)
+        if pair_gm <= 0:
+            raise DataError(f"comparator pair gm is {pair_gm:.6g} S before {end * 1e6:.6g} us")
+        ratios.append(time_mean(time, load, end - SETTLED_SPAN, end) / pair_gm)
+    return max(ratios)
 
 
 def peak(values, windows):
@@ -58,7 +68,8 @@ def peak(values, windows):
 
 
 def measure(data):
-    require(data, "time", "vdd", "en", "vref", "isu", "ibranch", "su", "idd", "a", "replica", "iout")
+    require(data, "time", "vdd", "en", "vref", "isu", "ibranch", "su", "idd", "a", "replica", "iout", "gm_pair",
+            "gm_load")
     time, vdd, vref = data["time"], data["vdd"], data["vref"]
     check_increasing(time, "time", strict=False)
 
@@ -117,7 +128,9 @@ def measure(data):
         share = FAILS_MIN_LIMIT
 
     # settled release margin and the peaks of power-up and restart
-    margin = settled_margin(time, data["a"], data["replica"], [time[fall_index], time[-1]])
+    settled = [time[fall_index], time[-1]]
+    margin = settled_margin(time, data["a"], data["replica"], settled)
+    gm_ratio = settled_gm_ratio(time, data["gm_pair"], data["gm_load"], settled)
     events = [(time >= ramp_start) & (time <= time[fall_index]), time >= rise]
 
     off_start = fall + (1 - OFF_SHARE) * (rise - fall)
@@ -131,6 +144,7 @@ def measure(data):
         "release_margin_mv": float(margin),
         "vref_peak_v": float(peak(vref, events)),
         "iout_peak_ua": float(peak(data["iout"], events) * 1e6),
+        "comp_gm_ratio": float(gm_ratio),
     }
     return figures, notes
 

@@ -14,9 +14,10 @@ TAU_ENABLE = 1.5 * US
 
 MARGINS = (0.031, 0.027)
 KICKS = ((8 * US, 0.9, 14e-6), (152 * US, 0.7, 9e-6))
+GM_RATIOS = (0.4, 0.5)
 
 
-def record(dead=False, bumps=(), leaks=(0.2e-9, 0.2e-9), margins=MARGINS, kicks=KICKS):
+def record(dead=False, bumps=(), leaks=(0.2e-9, 0.2e-9), margins=MARGINS, kicks=KICKS, gm_ratios=GM_RATIOS):
     time = np.round(np.arange(0, 200 * US, 0.1 * US), 12)
     vdd = 1.8 * np.clip((time - RAMP) / (5 * US), 0, 1)
     en = vdd * (1 - np.clip((time - 100 * US) / (0.2 * US), 0, 1) + np.clip((time - 150 * US) / (0.2 * US), 0, 1))
@@ -42,6 +43,8 @@ def record(dead=False, bumps=(), leaks=(0.2e-9, 0.2e-9), margins=MARGINS, kicks=
     a = 0.7 * np.clip(vdd / 0.9, 0, 1)
     replica = a - np.where(time <= FALL, margins[0], margins[1])
     replica[low] = 0.6
+    gm_pair = np.where(time <= FALL, 4e-6, 2e-6)
+    gm_load = gm_pair * np.where(time <= FALL, gm_ratios[0], gm_ratios[1])
 
     if dead:
         vref[:] = 0.0
@@ -57,7 +60,7 @@ def record(dead=False, bumps=(), leaks=(0.2e-9, 0.2e-9), margins=MARGINS, kicks=
     idd = np.where(low, 50e-9, 30e-6)
     idd[low & (time > FALL + 0.7 * (RISE - FALL))] = 5e-9
     return {"time": time, "vdd": vdd, "en": en, "vref": vref, "isu": isu, "ibranch": ibranch, "su": su, "idd": idd,
-            "a": a, "replica": replica, "iout": iout}
+            "a": a, "replica": replica, "iout": iout, "gm_pair": gm_pair, "gm_load": gm_load}
 
 
 def test_settling_from_the_ramp_and_from_en(scripts):
@@ -166,7 +169,20 @@ def test_peaks_leave_out_the_time_with_en_low(scripts):
     assert figures["iout_peak_ua"] == pytest.approx(14.0)
 
 
-@pytest.mark.parametrize("name", ["a", "replica", "iout"])
+@pytest.mark.parametrize("gm_ratios", [(0.4, 0.5), (0.5, 0.4)])
+def test_gm_ratio_takes_the_larger_start(scripts, gm_ratios):
+    figures, _ = scripts.startup.measure(record(gm_ratios=gm_ratios))
+    assert figures["comp_gm_ratio"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_comparator_without_pair_gm_is_an_error(scripts):
+    data = record()
+    data["gm_pair"][data["time"] > RISE] = 0.0
+    with pytest.raises(DataError, match="pair gm"):
+        scripts.startup.measure(data)
+
+
+@pytest.mark.parametrize("name", ["a", "replica", "iout", "gm_pair", "gm_load"])
 def test_missing_vector_is_an_error(scripts, name):
     data = record()
     del data[name]
