@@ -26,6 +26,75 @@ its linear range, the injector gate stayed at 0.7 V and VREF rose to 0.54 V at -
 now uses L = 4 um, and the always-on feeds are long lvt stacks whose current is small next to the
 replica's share.
 
+## Start-up not released in some mismatch samples at cold
+
+With 40 mismatch samples at -40 C the start-up never released in 5 samples at fast_hot and in 1
+sample at tt, and VREF wandered up to 0.79 V with the injector still on. After release node A stood
+only 7.9 mV above the replica pnp at ff, 1.95 V and -40 C (17.3 mV at ss, 1.5 V), against about
+3.1 mV for one sigma of the comparator's offset. At -40 C only a third of the branch current flows
+in Q1, and the replica took 1/10 of a unit from MS6 plus 0.70 uA from the always-on lvt stack, whose
+current grows with VDD. While injecting, the hysteresis added another 1/20, which left the
+comparator only a few millivolts to release on.
+
+The replica now takes 1/20 of a unit (MS6, 2/10) and 1/10 more while injecting (MS7, 4/10). The
+hysteresis is switched at its source by a pfet_01v8 1/1 (MS8), because the lvt 1/0.35 switch beside
+the replica leaked 0.17 uA into it at ff and 125 C. The always-on stack reaches the replica through
+MS3N, an nfet_01v8 0.42/2 with its gate on G. With the core off, G sits near VDD and the stack holds
+the replica at a VBE while node A is near 0 V, so the injector fires. Once the mirror conducts, G
+falls and MS3N turns off at cold (under 2 pA at ff, 1.95 V and -40 C). At 125 C the mirror's smaller
+VSG leaves MS3N on (0.51 uA at ff, 1.95 V), where node A has 46 mV in hand. The comparator loads are
+1/8 in place of 2/4, which keeps their area and capacitance and lowers their gm. Loads of 2/16 were
+tried first and delayed the release, which lifted the largest VREF peak of the nominal runs at the
+three corners, both temperatures and both supply ends from 1.15 to 1.43 V. A small always-on feed
+mirrored from the comparator's bias was also tried in place of MS3N. It left the replica at 0.3 V at
+ss with 125 C, where the comparator's pair hardly conducts, so the injector fired 1 us after the
+ramp had ended and t_start_us read 16.1 us.
+
+The release_margin row asks for five sigma of the comparator's input-referred offset, taken from the
+kit's threshold mismatch alone. The kit gives the sigma of VT as A_VT/sqrt(W L), with A_VT from the
+sw_mm_vth0 parameters of models_global.spice, and switches it on with MC_MM_SWITCH. A load's
+threshold step reaches the input scaled by the ratio of its gm to the pair's, which the startup
+bench prints as comp_gm_ratio. Its largest value in the runs without mismatch at every corner with
+`--at temp=-40,27,125 --at vdd=1.5,1.95` is 0.432, at ss with 1.5 V and 125 C (schematic).
+
+| device | W/L (um) | A_VT (mV um) | sigma of VT (mV) | gain to the input | sigma at the input (mV) |
+|---|---|---|---|---|---|
+| MS9, MS10 (nfet_01v8_lvt) | 4/4 | 5.456 | 1.364 | 1 | 1.364 each |
+| MS11, MS12 (pfet_01v8_lvt) | 1/8 | 10.89 | 3.850 | 0.432 | 1.664 each |
+| comparator, four devices | | | | | 3.04 |
+| five sigma | | | | | 15.2, so the row asks for 16 mV |
+
+Taken at full weight (a gain of 1), the loads would give five sigma of 28.9 mV, still under the
+least margin measured below.
+
+The start-up was run with 40 mismatch samples (the default seeds, schematic netlists) with
+`signoff sim signoff/tacref.toml startup --samples 40 -j 2` at each corner with `--at temp=-40`,
+`--at temp=125`, `--at vdd=1.5` and `--at vdd=1.95`. A run with `--at vdd` holds the corner's
+temperature and also gives the -40 C rows, so each condition below is listed once. No sample missed.
+The worst vref_dev_pct is sample 26 in every run and follows the core's own mismatch. The least
+margin is at -40 C.
+
+| corner | VDD (V) | temp (C) | worst vref_dev_pct | least release_margin_mv | VREF peak (V) | IOUT peak (uA) |
+|---|---|---|---|---|---|---|
+| tt | 1.8 | -40 | 2.94 | 34.3 | 1.06 | 12.5 |
+| tt | 1.8 | 125 | 2.69 | 50.9 | 0.66 | 6.3 |
+| tt | 1.5 | 27 | 3.09 | 51.5 | 0.69 | 7.2 |
+| tt | 1.95 | 27 | 3.10 | 50.8 | 0.92 | 10.0 |
+| tt | 1.5 | -40 | 2.94 | 34.4 | 0.87 | 10.9 |
+| tt | 1.95 | -40 | 2.94 | 34.3 | 1.19 | 14.2 |
+| slow_cold | 1.5 | -40 | 3.31 | 34.9 | 0.94 | 11.5 |
+| slow_cold | 1.5 | 125 | 2.98 | 79.2 | 0.55 | 4.7 |
+| slow_cold | 1.95 | -40 | 3.31 | 34.8 | 1.23 | 14.4 |
+| fast_hot | 1.95 | -40 | 2.58 | 33.9 | 1.11 | 14.9 |
+| fast_hot | 1.95 | 125 | 2.40 | 45.4 | 0.68 | 7.5 |
+| fast_hot | 1.5 | 125 | 2.40 | 73.6 | 0.51 | 5.6 |
+| fast_hot | 1.5 | -40 | 2.58 | 34.1 | 0.80 | 10.2 |
+
+The 1.95 V end at 125 C was not run with samples at tt or slow_cold. Without mismatch it gives
+47.9 mV at tt and 50.6 mV at slow_cold. The waveforms of the sample with the least margin (fast_hot,
+-40 C, sample 36) were read. On the ramp the injector fires at VDD = 1.12 V and is released 2.1 us
+later, and VREF peaks at 0.77 V. After EN rises the injector sinks 10 uA from G and is released
+0.7 us later. VREF then peaks at 1.07 V and is within 1% 2.3 us after the edge.
 ## Model error on a narrow pfet_01v8 stack
 
 A bias stack of pfet_01v8 with W = 0.42 um and L = 20 um stopped ngspice at ss with a fatal BSIM4
@@ -85,11 +154,12 @@ whole IOUT swing is held instead by the copy_saturation row (least margin 0.12 V
 
 ## Known behaviour kept
 
-At power-up VREF overshoots to 0.8 to 1.0 V and IOUT to about 35 uA for under 1 us, because the
-injector is released only once the branch current has passed its final value (release share 0.75
-to 1.84). A receiving node that cannot take that must be held until VREF settles. The start-up port
-list has no NB, because the comparator runs from its own always-on bias and needs nothing from the
-core before it starts.
+At power-up VREF overshoots to as much as 1.23 V and IOUT in the 5 uA range to 14.9 uA for about
+1 us, because the injector is released only once the branch current has passed its final value
+(release share 0.64 to 2.28 over the runs above). The startup bench prints both peaks (vref_peak_v,
+iout_peak_ua) from the supply ramp and from the EN restart. A receiving node that cannot take that
+must be held until VREF settles. The start-up port list has no NB, because the comparator runs from
+its own always-on bias and needs nothing from the core before it starts.
 
 The worst mismatch sample of mc_start_hold is 3.31% against the 4% row, at slow_cold (sample 26).
 The margin is thin, and the 200-seed runs at slow_cold and at ss with 125 C are still to be made.
