@@ -127,7 +127,7 @@ def measure(data):
     else:
         share = FAILS_MIN_LIMIT
 
-    # settled release margin and the peaks of power-up and restart
+    # settled comparator figures and the start-up peaks
     settled = [time[fall_index], time[-1]]
     margin = settled_margin(time, data["a"], data["replica"], settled)
     gm_ratio = settled_gm_ratio(time, data["gm_pair"], data["gm_load"], settled)
