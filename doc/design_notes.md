@@ -95,6 +95,11 @@ The 1.95 V end at 125 C was not run with samples at tt or slow_cold. Without mis
 -40 C, sample 36) were read. On the ramp the injector fires at VDD = 1.12 V and is released 2.1 us
 later, and VREF peaks at 0.77 V. After EN rises the injector sinks 10 uA from G and is released
 0.7 us later. VREF then peaks at 1.07 V and is within 1% 2.3 us after the edge.
+
+The redesign lowered the stretch figure psrr_1mhz at slow_cold from 28.04 to 27.81 dB
+(`signoff sim signoff/tacref.toml psrr --corner slow_cold` with the old and the new start-up
+netlist). The cause was not traced. MS6, whose gate couples G to VDD, is half its old size.
+
 ## Model error on a narrow pfet_01v8 stack
 
 A bias stack of pfet_01v8 with W = 0.42 um and L = 20 um stopped ngspice at ss with a fatal BSIM4
