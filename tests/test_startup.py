@@ -10,8 +10,6 @@ RISE = 150.1 * US
 RELEASE = 6.1 * US
 TAU_START = 2 * US
 TAU_ENABLE = 1.5 * US
-
-
 MARGINS = (0.031, 0.027)
 KICKS = ((8 * US, 0.9, 14e-6), (152 * US, 0.7, 9e-6))
 GM_RATIOS = (0.4, 0.5)
