@@ -96,6 +96,12 @@ The 1.95 V end at 125 C was not run with samples at tt or slow_cold. Without mis
 later, and VREF peaks at 0.77 V. After EN rises the injector sinks 10 uA from G and is released
 0.7 us later. VREF then peaks at 1.07 V and is within 1% 2.3 us after the edge.
 
+Runs of 200 samples (`--samples 200`, schematic) at -40 C were made outside the configuration. At
+fast_hot every sample released, the least margin is 33.7 mV and the worst vref_dev_pct 3.32% (sample
+68). At tt every sample released, the least margin is 34.3 mV and the worst vref_dev_pct 3.80%
+(sample 68). That sample settles at 0.519 V with the injector off and 37.5 mV of margin, so its
+deviation is the core's own mismatch and leaves only 0.2% to the 4% limit.
+
 The redesign lowered the stretch figure psrr_1mhz at slow_cold from 28.04 to 27.81 dB
 (`signoff sim signoff/tacref.toml psrr --corner slow_cold` with the old and the new start-up
 netlist). The cause was not traced. MS6, whose gate couples G to VDD, is half its old size.
