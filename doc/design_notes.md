@@ -100,7 +100,7 @@ Runs of 200 samples (`--samples 200`, schematic) at -40 C were made outside the 
 fast_hot every sample released, the least margin is 33.7 mV and the worst vref_dev_pct 3.32% (sample
 68). At tt every sample released, the least margin is 34.3 mV and the worst vref_dev_pct 3.80%
 (sample 68). That sample settles at 0.519 V with the injector off and 37.5 mV of margin, so its
-deviation is the core's own mismatch and leaves only 0.2% to the 4% limit.
+deviation is the core's own mismatch and leaves 0.2% to the specification's 4%.
 
 The redesign lowered the stretch figure psrr_1mhz at slow_cold from 28.04 to 27.81 dB
 (`signoff sim signoff/tacref.toml psrr --corner slow_cold` with the old and the new start-up
