@@ -11,7 +11,9 @@ import numpy as np
 NOMINAL_VREF = 0.5
 FINAL_WINDOW = 0.04
 HOLD_DELAY = 25e-6
+RAMP_HOLD_DELAY = 15e-6
 RAMP_THRESHOLD = 0.01
+RAMP_TOP = 0.99
 OFF_SHARE = 0.3
 EDGE_GUARD = 1e-6
 SETTLED_SPAN = 2e-6
@@ -39,8 +41,8 @@ def startup_time(time, vref, start, stop, origin, final):
     return max(settled - origin, 0.0) * 1e6, None
 
 
-def hold_windows(time, ramp_start, fall, rise):
-    windows = [(time >= ramp_start + HOLD_DELAY) & (time <= fall - EDGE_GUARD), time >= rise + HOLD_DELAY]
+def hold_windows(time, ramp_end, fall, rise):
+    windows = [(time >= ramp_end + RAMP_HOLD_DELAY) & (time <= fall - EDGE_GUARD), time >= rise + HOLD_DELAY]
     for inside, what in zip(windows, ["after the ramp", "after EN rises"]):
         if not inside.any():
             raise DataError(f"the hold window {what} holds no sample")
@@ -82,6 +84,7 @@ def measure(data):
         raise DataError("the record does not start before the supply ramp")
     ramp_index = above[0] - 1
     ramp_start = time[ramp_index]
+    ramp_end = time[np.flatnonzero(vdd >= RAMP_TOP * supply)[0]]
     fall_index, fall = first_crossing(time, data["en"] - vdd / 2, -1, ramp_start, "EN falling edge")
     rise_index, rise = first_crossing(time, data["en"] - vdd / 2, +1, fall, "EN rising edge")
 
@@ -103,7 +106,7 @@ def measure(data):
         notes.append(f"enable: {note}")
 
     # hold windows
-    windows = hold_windows(time, ramp_start, fall, rise)
+    windows = hold_windows(time, ramp_end, fall, rise)
     deviation = max(np.max(np.abs(vref[inside] / NOMINAL_VREF - 1)) for inside in windows) * 100
     if near_nominal(ramp_final) and near_nominal(enable_final):
         injected = max(np.max(np.abs(data["isu"][inside])) for inside in windows) * 1e9
