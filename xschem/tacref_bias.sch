@@ -17,7 +17,7 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=EN}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=G}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=VCP}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=NB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MB1 W=20 L=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MB1 W=32 L=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=G}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 N 20 -400 100 -400 {lab=VDD}

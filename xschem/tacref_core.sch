@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {mirror} 0 -940 0 0 0.4 0.4 {}
-T {40/10 lvt unit: 5 uA at 0.2 V overdrive, 400 um2 for matching} 0 -900 0 0 0.3 0.3 {}
+T {64/16 lvt unit: 5 uA at 0.2 V overdrive, 1024 um2 for matching} 0 -900 0 0 0.3 0.3 {}
 T {lvt on purpose: pfet_01v8 needs VSG near 1.2 V at slow_cold} 1120 -900 0 0 0.3 0.3 {}
 T {20/2 cascodes on VCP} 0 -670 0 0 0.3 0.3 {}
 T {40/2 in its own n-well, body on D4} 840 -670 0 0 0.3 0.3 {}
@@ -33,43 +33,43 @@ C {opin.sym} -440 -440 0 0 {name=p10 lab=IOUT}
 C {ipin.sym} -440 -400 0 0 {name=p11 lab=RANGE}
 C {opin.sym} -440 -360 0 0 {name=p12 lab=GR}
 C {ipin.sym} -440 -320 0 0 {name=p13 lab=GC}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MP1 W=40 L=10 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MP1 W=64 L=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -800 0 0 {name=l1 lab=G}
 C {lab_pin.sym} 20 -830 0 1 {name=l2 lab=VDD}
 N 20 -800 100 -800 {lab=VDD}
 C {lab_pin.sym} 100 -800 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -770 0 1 {name=l4 lab=D1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -800 0 0 {name=MP2 W=40 L=10 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -800 0 0 {name=MP2 W=64 L=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 -800 0 0 {name=l5 lab=G}
 C {lab_pin.sym} 300 -830 0 1 {name=l6 lab=VDD}
 N 300 -800 380 -800 {lab=VDD}
 C {lab_pin.sym} 380 -800 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 300 -770 0 1 {name=l8 lab=D2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -800 0 0 {name=MP3 W=40 L=10 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -800 0 0 {name=MP3 W=64 L=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -800 0 0 {name=l9 lab=G}
 C {lab_pin.sym} 580 -830 0 1 {name=l10 lab=VDD}
 N 580 -800 660 -800 {lab=VDD}
 C {lab_pin.sym} 660 -800 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 580 -770 0 1 {name=l12 lab=D3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -800 0 0 {name=MP4 W=40 L=10 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -800 0 0 {name=MP4 W=64 L=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -800 0 0 {name=l13 lab=G}
 C {lab_pin.sym} 860 -830 0 1 {name=l14 lab=VDD}
 N 860 -800 940 -800 {lab=VDD}
 C {lab_pin.sym} 940 -800 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 860 -770 0 1 {name=l16 lab=D4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -800 0 0 {name=MP4R1 W=40 L=10 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -800 0 0 {name=MP4R1 W=64 L=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -800 0 0 {name=l17 lab=G}
 C {lab_pin.sym} 1140 -830 0 1 {name=l18 lab=VDD}
 N 1140 -800 1220 -800 {lab=VDD}
 C {lab_pin.sym} 1220 -800 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1140 -770 0 1 {name=l20 lab=E1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -800 0 0 {name=MP4R2 W=40 L=10 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -800 0 0 {name=MP4R2 W=64 L=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -800 0 0 {name=l21 lab=G}
 C {lab_pin.sym} 1420 -830 0 1 {name=l22 lab=VDD}
 N 1420 -800 1500 -800 {lab=VDD}
 C {lab_pin.sym} 1500 -800 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1420 -770 0 1 {name=l24 lab=E2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -800 0 0 {name=MP4R3 W=40 L=10 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -800 0 0 {name=MP4R3 W=64 L=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 -800 0 0 {name=l25 lab=G}
 C {lab_pin.sym} 1700 -830 0 1 {name=l26 lab=VDD}
 N 1700 -800 1780 -800 {lab=VDD}
