@@ -6,7 +6,8 @@ S {}
 E {}
 T {bias} 0 -540 0 0 0.4 0.4 {}
 T {half a mirror unit copies G into the NB diode} 0 -500 0 0 0.3 0.3 {}
-T {1.2/4 lvt diode puts VCP at Vfix plus a cascode VSG under VDD, Vfix 0.1 V over the mirror Vdsat} 280 -470 0 0 0.3 0.3 {}
+T {7.5/4 lvt diode and 100 k put VCP a cascode VSG plus Vfix under VDD} 280 -470 0 0 0.3 0.3 {}
+T {the resistor drop is VREF scaled by a resistor ratio, so it holds Vfix within 0.26 to 0.35 V from -40 to 125 C where a diode alone swings by 0.17 V} 280 -250 0 0 0.3 0.3 {}
 T {G to VDD with EN low, 0.42/1 so it leaks little into G at 125 C} 560 -500 0 0 0.3 0.3 {}
 T {enable inverter} 840 -500 0 0 0.3 0.3 {}
 T {sinks the VCP diode} 280 -70 0 0 0.3 0.3 {}
@@ -23,12 +24,16 @@ C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 N 20 -400 100 -400 {lab=VDD}
 C {lab_pin.sym} 100 -400 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=NB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -400 0 0 {name=MB5 W=1.2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 260 -400 0 0 {name=l5 lab=VCP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -400 0 0 {name=MB5 W=10 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 -400 0 0 {name=l5 lab=DIODE}
 C {lab_pin.sym} 300 -430 0 1 {name=l6 lab=VDD}
 N 300 -400 380 -400 {lab=VDD}
 C {lab_pin.sym} 380 -400 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 300 -370 0 1 {name=l8 lab=VCP}
+C {lab_pin.sym} 300 -370 0 1 {name=l8 lab=DIODE}
+C {sky130_fd_pr/res_high_po_0p69.sym} 280 -140 2 0 {name=RB L=240 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 280 -170 0 1 {name=l37 lab=DIODE}
+C {lab_pin.sym} 300 -140 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 280 -110 0 1 {name=l39 lab=VCP}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -400 0 0 {name=MB6 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -400 0 0 {name=l9 lab=EN}
 C {lab_pin.sym} 580 -430 0 1 {name=l10 lab=VDD}

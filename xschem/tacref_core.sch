@@ -8,7 +8,7 @@ T {mirror} 0 -940 0 0 0.4 0.4 {}
 T {64/16 lvt unit: 5 uA at 0.2 V overdrive, 1024 um2 for matching} 0 -900 0 0 0.3 0.3 {}
 T {lvt on purpose: pfet_01v8 needs VSG near 1.2 V at slow_cold} 1120 -900 0 0 0.3 0.3 {}
 T {20/2 cascodes on VCP} 0 -670 0 0 0.3 0.3 {}
-T {40/2 in its own n-well, body on D4} 840 -670 0 0 0.3 0.3 {}
+T {80/2 in its own n-well, body on D4} 840 -670 0 0 0.3 0.3 {}
 T {range steering} 1120 -670 0 0 0.3 0.3 {}
 T {lvt pair per range unit} 1120 -470 0 0 0.3 0.3 {}
 T {the off switch stays off because its source sits Vfix below its VDD gate} 1120 -320 0 0 0.3 0.3 {}
@@ -93,43 +93,43 @@ C {lab_pin.sym} 580 -630 0 1 {name=l38 lab=D3}
 N 580 -600 660 -600 {lab=VDD}
 C {lab_pin.sym} 660 -600 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 580 -570 0 1 {name=l40 lab=VREF}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -600 0 0 {name=MC4 W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -600 0 0 {name=MC4 W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -600 0 0 {name=l41 lab=GC}
 C {lab_pin.sym} 860 -630 0 1 {name=l42 lab=D4}
 N 860 -600 940 -600 {lab=D4}
 C {lab_pin.sym} 940 -600 0 1 {name=l43 lab=D4}
 C {lab_pin.sym} 860 -570 0 1 {name=l44 lab=IOUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -600 0 0 {name=MS1D W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -600 0 0 {name=MS1D W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -600 0 0 {name=l45 lab=RANGEB}
 C {lab_pin.sym} 1140 -630 0 1 {name=l46 lab=E1}
 N 1140 -600 1220 -600 {lab=VDD}
 C {lab_pin.sym} 1220 -600 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1140 -570 0 1 {name=l48 lab=D4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=MS2D W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=MS2D W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -600 0 0 {name=l49 lab=RANGEB}
 C {lab_pin.sym} 1420 -630 0 1 {name=l50 lab=E2}
 N 1420 -600 1500 -600 {lab=VDD}
 C {lab_pin.sym} 1500 -600 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1420 -570 0 1 {name=l52 lab=D4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -600 0 0 {name=MS3D W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -600 0 0 {name=MS3D W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 -600 0 0 {name=l53 lab=RANGEB}
 C {lab_pin.sym} 1700 -630 0 1 {name=l54 lab=E3}
 N 1700 -600 1780 -600 {lab=VDD}
 C {lab_pin.sym} 1780 -600 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 1700 -570 0 1 {name=l56 lab=D4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -400 0 0 {name=MS1G W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -400 0 0 {name=MS1G W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -400 0 0 {name=l57 lab=RANGE}
 C {lab_pin.sym} 1140 -430 0 1 {name=l58 lab=E1}
 N 1140 -400 1220 -400 {lab=VDD}
 C {lab_pin.sym} 1220 -400 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1140 -370 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MS2G W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MS2G W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=l61 lab=RANGE}
 C {lab_pin.sym} 1420 -430 0 1 {name=l62 lab=E2}
 N 1420 -400 1500 -400 {lab=VDD}
 C {lab_pin.sym} 1500 -400 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1420 -370 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -400 0 0 {name=MS3G W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -400 0 0 {name=MS3G W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 -400 0 0 {name=l65 lab=RANGE}
 C {lab_pin.sym} 1700 -430 0 1 {name=l66 lab=E3}
 N 1700 -400 1780 -400 {lab=VDD}
