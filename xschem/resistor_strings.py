@@ -4,7 +4,7 @@ from pathlib import Path
 
 UNIT_SYMBOL = "sky130_fd_pr/res_high_po_1p41.sym"
 UNIT_MODEL = "res_high_po_1p41"
-UNIT_LENGTH = 20.5
+UNIT_LENGTH = 20.7
 END_DUMMIES = 2
 COLUMN_UNITS = 12
 COLUMN_PITCH = 240
