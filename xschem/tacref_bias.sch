@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias} 0 -540 0 0 0.4 0.4 {}
 T {half a mirror unit copies G into the NB diode} 0 -500 0 0 0.3 0.3 {}
-T {7.5/4 lvt diode and 100 k put VCP a cascode VSG plus Vfix under VDD} 280 -470 0 0 0.3 0.3 {}
+T {10/4 lvt diode and 114 k in series set VCP a cascode VSG plus Vfix below VDD} 280 -470 0 0 0.3 0.3 {}
 T {the resistor drop is VREF scaled by a resistor ratio, so it holds Vfix within 0.26 to 0.35 V from -40 to 125 C where a diode alone swings by 0.17 V} 280 -250 0 0 0.3 0.3 {}
 T {G to VDD with EN low, 0.42/1 so it leaks little into G at 125 C} 560 -500 0 0 0.3 0.3 {}
 T {enable inverter} 840 -500 0 0 0.3 0.3 {}

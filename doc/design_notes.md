@@ -60,14 +60,116 @@ level, so the stretch row psrr_1mhz is still missed at slow_cold. A 1.8 pF capac
 VDD was tried and gave only 1.4 dB, because the core loop's crossover is near 270 kHz and the
 1 MHz figure is set by the mirrors' own coupling to VDD.
 
-## Cascode drop outside its budget
+## VREF spread from mismatch
 
-The budget asks for a drop Vfix of 0.25 to 0.35 V from VDD to D1. A 1.5/4 lvt diode gave 0.21 V
-at slow_cold and -40 C (0.07 V over the mirror's Vdsat) and 0.40 V at fast_hot. The mirror's own
-Vdsat is 0.27 V at 125 C, so a drop under 0.35 V there would put the mirror in triode. The diode is
-now 1.2/4, which gives 0.27 to 0.45 V and keeps at least 0.1 V over the mirror's Vdsat everywhere.
-The budget window is not met at the hot end. Saturation of the output unit, MC4 and OTA2 over the
-whole IOUT swing is held instead by the copy_saturation row (least margin 0.12 V, at slow_cold).
+The first build spread VREF by 7.01 mV sigma at slow_cold over the 40 seeds of
+`signoff sim signoff/tacref.toml func --corner slow_cold --samples 40`, against a budget of
+4.2 mV, and 1 of 200 seeds lay 4.29% off. The share of each device was found with a scratch deck
+that puts a 0 V source in series with every MOS gate and every pnp emitter, solves the operating
+point at slow_cold with mismatch off, and steps each source by 1 mV, and the units of each
+resistor string by 1%, one at a time. The sigma of each device is the kit's, from
+`models_global.spice` under `$PDK_ROOT/sky130A/libs.tech/combined/continuous/`, which
+MC_MM_SWITCH=1 switches on. The kit draws only the threshold of a MOS device (10.89 mV um over the
+root of W L for pfet_01v8_lvt, 5.456 for nfet_01v8_lvt and 3.356 for nfet_01v8). It draws the body
+(2.06% over the root of W L) and the head (6.3% over the root of W) of a res_high_po unit apart,
+and the IS (0.22% a unit) and BF of the pnp. There is no mobility term, so every share beyond the
+thresholds belongs to the resistors and the pnp. A pnp's sensitivity is given per mV of VBE, and its
+sigma is VT times the IS sigma at -40 C.
+
+| group | devices | sensitivity | sigma, first build | VREF, first build | sigma, resized | VREF, resized |
+|---|---|---|---|---|---|---|
+| mirror unit | MP1 | -2.92 mV/mV | 0.545 mV | 1.59 mV | 0.340 mV | 0.99 mV |
+| mirror unit | MP2 | +7.97 mV/mV | 0.545 mV | 4.33 mV | 0.340 mV | 2.71 mV |
+| mirror unit | MP3 | -5.13 mV/mV | 0.545 mV | 2.79 mV | 0.340 mV | 1.75 mV |
+| mirror units of IOUT | MP4, MP4R1 to MP4R3 | 0 | 0.545 mV each | 0 | 0.340 mV each | 0 |
+| OTA1 pair | M1, M2 | -5.04 and +5.03 mV/mV | 0.273 mV each | 1.94 mV | 0.136 mV each | 0.97 mV |
+| OTA1 loads | M3, M4 | -1.53 and +1.56 mV/mV | 1.218 mV each | 3.01 mV | 0.609 mV each | 1.33 mV |
+| OTA1 tail | M5 | +0.08 mV/mV | 0.839 mV | 0.07 mV | 0.839 mV | 0.07 mV |
+| R1 strings | R1A, R1B (2 units each) | -1.53 and +1.40 mV/% | 0.680% each | 1.41 mV | 0.305% each | 0.63 mV |
+| R2 string | R2 (5 units) | -1.75 mV/% | 0.430% | 0.75 mV | 0.193% | 0.34 mV |
+| R3 strings | R3A, R3B (47 units each) | +3.30 and -6.55 mV/% | 0.140% each | 1.03 mV | 0.063% each | 0.46 mV |
+| Rout string | ROUT (20 units) | +5.02 mV/% | 0.215% | 1.08 mV | 0.096% | 0.48 mV |
+| pnp | Q1 | +4.60 mV/mV | 0.043 mV | 0.20 mV | 0.043 mV | 0.20 mV |
+| pnp | Q2a to Q2h | -0.51 mV/mV each | 0.043 mV each | 0.06 mV | 0.043 mV each | 0.06 mV |
+| cascodes | MC1 to MC3 | -0.06 to +0.09 mV/mV | 1.72 mV each | 0.17 mV | 1.72 mV each | 0.20 mV |
+| output cascode | MC4 | 0 | 1.22 mV | 0 | 0.86 mV | 0 |
+| OTA2 | MA1 to MA7 | 0 | 0.75 to 3.85 mV | 0 | 0.75 to 3.85 mV | 0 |
+| bias | MB1, MB3 to MB5 | -0.07 to 0 mV/mV | 0.75 to 4.97 mV | 0.06 mV | 0.48 to 1.72 mV | 0.05 mV |
+| start-up | every device | 0 | | 0 | | 0 |
+| root-sum-square | | | | 6.83 mV | | 3.90 mV |
+
+MP2 weighs most because a current error in branch B lands on Q2's share, a third of the branch
+current at -40 C, and so moves the PTAT term three times as much. The sizes are now:
+
+| device | first build | resized | reason |
+|---|---|---|---|
+| MP1 to MP4, MP4R1 to MP4R3 | 40/10, nf 4 | 64/16, nf 4 | W/L stays 4, so G, the overdrive and the fractional copies of G keep their shares |
+| MB1 | 20/10, nf 2 | 32/16, nf 2 | stays half a unit |
+| OTA1 loads M3, M4 | 8/10, nf 1 | 16/20, nf 2 | same current density as a mirror unit, so N1 sits at the gate voltage G needs |
+| OTA1 pair M1, M2 | 100/4, nf 10 | 400/4, nf 40 | |
+| resistor unit | res_high_po_0p69, L 9.5 | res_high_po_1p41, L 20.7 | a unit's sigma falls from 0.97% to 0.43% |
+
+The loads cannot run at less gm per current without leaving the mirror's current density, and
+pfet_01v8_lvt is modelled only up to L = 20.2 um, so the loads grew in area alone. A first try ran
+OTA1's tail at 4 uA into 32/20 loads. OTA1's mirror pole at N1 then sat near the core loop's
+crossover, pm_core fell to 38 degrees at slow_cold, and one of 40 samples rang around the injector's
+kicks without settling. The tail stays at 2 uA. The unit length of 20.7 um (5.05 kohm at tt)
+centres IOUT between 0.83 of nominal at ss and 125 C and 1.19 at ff and -40 C.
+
+The resized circuit gives 4.07 mV over the 40 seeds of the vref_sigma row. Every figure below is
+from `signoff sim signoff/tacref.toml func --samples 200 -j 2` on the schematic, with
+`--corner slow_cold`, `--corner slow_cold --at temp=125` and `--corner fast_hot --at temp=-40`.
+
+| case | sigma | worst deviation from 0.500 V | outside 4% |
+|---|---|---|---|
+| slow_cold | 3.72 mV | +13.1 mV (2.62%, seed 68) | none |
+| slow_cold with 125 C | 3.04 mV | +11.3 mV (2.26%, seed 68) | none |
+| fast_hot with -40 C | 3.08 mV over the 160 seeds that settle | +9.9 mV (1.97%, seed 68) | 40 seeds, off the working point |
+
+The 40 seeds at fast_hot and -40 C that miss never hold VREF, because the start-up injector keeps
+firing after release (node A clears the replica by only 11 mV in seed 14). This is the
+start-up comparator's margin at ff and -40 C, not the core's spread, and the first build lost 33
+of 200 seeds in the same run.
+
+The larger mirror puts 2.5 times the gate area on G, so the core loop is slower and the injector
+takes longer to pull G down. pm_core fell from 70.2 to 59.0 degrees at slow_cold, startup_time
+rose from 11.8 to 19.1 us at slow_cold and 125 C against its 20 us row, and psrr_1mhz fell from
+28.0 to 26.0 dB at slow_cold.
+
+## Cascode drop growing at hot
+
+The budget asks for a drop Vfix of 0.25 to 0.35 V from VDD to D1 at every temperature. The first
+VCP stack, a 1.2/4 lvt diode alone, gave 0.27 V at slow_cold and -40 C and 0.44 V at fast_hot,
+because the diode ran at four times the cascodes' current density and its overdrive grew with
+temperature. At ff, 1.5 V and 125 C in the 20 uA range, D4 sat at 1.06 V and MC4 left saturation
+above IOUT = 0.8 V (copy_saturation -0.136 V), while OTA2 still held the copy to 0.057%.
+
+The diode MB5 is now 10/4, at twice the cascodes' density instead of four times, so its
+gate-source voltage tracks theirs,
+and RB (res_high_po_0p69, L = 240 um, about 114 kohm) below it carries the 2.5 uA sink from NB.
+The drop across RB is VREF scaled by a resistor ratio, so Vfix now moves by 0.08 V over every
+corner, temperature and supply instead of 0.18 V. MC4 is 80/2, which lowers its Vdsat at 20 uA.
+
+The lower Vfix at hot holds the off steering switch by less (its gate is at VDD and its source
+at VDD - Vfix). With the 4/0.35 switches the 5 uA copy error at ff, 1.5 V and 125 C rose from
+0.005% to 0.086%, and the on switch's drop raised the 20 uA error to 0.28%. The six switches
+are now 8/0.5.
+
+The table gives the copy bench on the schematic (`signoff sim signoff/tacref.toml copy` at each
+corner with `--at temp=-40,125 --at vdd=1.5,1.95 --at range=0,1`). Vfix spans 0.259 to 0.341 V
+over all 24 cases, and the 5 uA copy error stays under 0.004%.
+
+| case | Vfix | least saturation margin | copy error, 20 uA |
+|---|---|---|---|
+| slow_cold, -40 C, 1.5 V | 0.259 V | 0.109 V | 0.069% |
+| slow_cold, 125 C, 1.5 V | 0.298 V | 0.075 V | 0.120% |
+| tt, 125 C, 1.95 V | 0.327 V | 0.081 V | 0.067% |
+| fast_hot, -40 C, 1.5 V | 0.286 V | 0.093 V | 0.081% |
+| fast_hot, 125 C, 1.5 V | 0.326 V | 0.050 V | 0.178% |
+| fast_hot, 125 C, 1.95 V | 0.341 V | 0.066 V | 0.087% |
+
+The mirror's Vdsat is 0.15 V at slow_cold and -40 C and 0.28 V at ff and 125 C, so the margin
+at the cold end is 0.11 V and the least margin, at ff, 1.5 V and 125 C, is 0.05 V (MP4 and MC4).
 
 ## Measurement traps
 
@@ -91,5 +193,4 @@ to 1.84). A receiving node that cannot take that must be held until VREF settles
 list has no NB, because the comparator runs from its own always-on bias and needs nothing from the
 core before it starts.
 
-The worst mismatch sample of mc_start_hold is 3.31% against the 4% row, at slow_cold (sample 26).
-The margin is thin, and the 200-seed runs at slow_cold and at ss with 125 C are still to be made.
+The worst mismatch sample of mc_start_hold is 1.93% against the 4% row, at slow_cold (sample 26).
