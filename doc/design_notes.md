@@ -145,8 +145,8 @@ temperature. At ff, 1.5 V and 125 C in the 20 uA range, D4 sat at 1.06 V and MC4
 above IOUT = 0.8 V (copy_saturation -0.136 V), while OTA2 still held the copy to 0.057%.
 
 The diode MB5 is now 10/4, at twice the cascodes' density instead of four times, so its
-gate-source voltage tracks theirs,
-and RB (res_high_po_0p69, L = 240 um, about 114 kohm) below it carries the 2.5 uA sink from NB.
+gate-source voltage tracks theirs, and RB (res_high_po_0p69, L = 240 um, about 114 kohm) below it
+carries the 2.5 uA sink from NB.
 The drop across RB is VREF scaled by a resistor ratio, so Vfix now moves by 0.08 V over every
 corner, temperature and supply instead of 0.18 V. MC4 is 80/2, which lowers its Vdsat at 20 uA.
 
