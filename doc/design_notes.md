@@ -129,7 +129,11 @@ from `signoff sim signoff/tacref.toml func --samples 200 -j 2` on the schematic,
 The 40 seeds at fast_hot and -40 C that miss never hold VREF, because the start-up injector keeps
 firing after release (node A clears the replica by only 11 mV in seed 14). This is the
 start-up comparator's margin at ff and -40 C, not the core's spread, and the first build lost 33
-of 200 seeds in the same run.
+of 200 seeds in the same run. The replica's feeds MS6 (4/10) and MS7 (2/10) in tacref_startup
+still have L = 10 um, so their shares of a 64/16 unit are no longer exactly 1/10 and 1/20. At ff,
+1.95 V and -40 C node A now clears the replica by 4.1 mV at the nominal point instead of 7.9 mV.
+A scratch netlist with MS6 at 6.4/16 and MS7 at 3.2/16 gives 8.5 mV there and loses 25 of the
+200 seeds, so both feeds must follow the unit's length.
 
 The larger mirror puts 2.5 times the gate area on G, so the core loop is slower and the injector
 takes longer to pull G down. pm_core fell from 70.2 to 59.0 degrees at slow_cold, startup_time
