@@ -204,16 +204,17 @@ from `signoff sim signoff/tacref.toml func --samples 200 -j 2` on the schematic,
 |---|---|---|---|
 | slow_cold | 3.72 mV | +13.1 mV (2.62%, seed 68) | none |
 | slow_cold with 125 C | 3.04 mV | +11.3 mV (2.26%, seed 68) | none |
-| fast_hot with -40 C | 3.08 mV over the 160 seeds that settle | +9.9 mV (1.97%, seed 68) | 40 seeds, off the working point |
+| fast_hot with -40 C | 2.98 mV | +9.9 mV (1.97%, seed 68) | none |
 
-The 40 seeds at fast_hot and -40 C that miss never hold VREF, because the start-up injector keeps
-firing after release (node A clears the replica by only 11 mV in seed 14). This is the
-start-up comparator's margin at ff and -40 C, not the core's spread, and the first build lost 33
-of 200 seeds in the same run. The replica's feeds MS6 (4/10) and MS7 (2/10) in tacref_startup
-still have L = 10 um, so their shares of a 64/16 unit are no longer exactly 1/10 and 1/20. At ff,
-1.95 V and -40 C node A now clears the replica by 4.1 mV at the nominal point instead of 7.9 mV.
-A scratch netlist with MS6 at 6.4/16 and MS7 at 3.2/16 gives 8.5 mV there and loses 25 of the
-200 seeds, so both feeds must follow the unit's length.
+The fast_hot row was first run with the start-up of the first build, and 40 of its 200 seeds never
+held VREF because the injector kept firing after release. That was the start-up comparator's margin
+(see the start-up entry above), not the core's spread. The row above was run again with the
+redesigned start-up. With the 64/16 unit the replica's feeds MS6 (2/10) and MS7 (4/10) keep
+L = 10 um, so their shares are not exactly 1/20 and 1/10 of a unit by W/L. The release margin is
+measured on the resized circuit and holds at least 33.8 mV (below).
+
+In the same run IOUT of the seeds spans 1.168 to 1.207 of nominal (1.187 without mismatch), so a
+few seeds lie above the 1.2 of the func_iout row, which judges nominal devices only.
 
 The larger mirror puts 2.5 times the gate area on G, so the core loop is slower and the injector
 takes longer to pull G down. pm_core fell from 70.2 to 59.0 degrees at slow_cold, startup_time
@@ -254,6 +255,71 @@ over all 24 cases, and the 5 uA copy error stays under 0.004%.
 
 The mirror's Vdsat is 0.15 V at slow_cold and -40 C and 0.28 V at ff and 125 C, so the margin
 at the cold end is 0.11 V and the least margin, at ff, 1.5 V and 125 C, is 0.05 V (MP4 and MC4).
+
+## Start-up with 200 seeds on the resized core
+
+The start-up tables above were made with the mirror units of the first build (40/10). With the
+64/16 units and the new start-up together, the startup bench was run with 200 seeds on the
+schematic at the three cases of the mismatch plan (`make mc SEEDS=200`). Every seed starts and
+holds VREF within 4%.
+
+| case | worst vref_dev_pct | least release_margin_mv | t_start_us over the seeds |
+|---|---|---|---|
+| slow_cold (ss, 1.5 V, -40 C) | 2.62 (seed 68) | 35.0 | 17.7 to 18.1 |
+| ss, 1.5 V, 125 C | 2.26 (seed 68) | 79.0 | 18.9 to 19.4 |
+| ff, 1.95 V, -40 C | 1.97 (seed 68) | 33.8 | 13.2 to 13.4 |
+
+At ss and 125 C the start-up takes up to 19.4 us against the 20 us of startup_time. The time is set
+by OTA1's 2 uA tail slewing G, which now carries about 65 pF of mirror gate. A larger tail was
+tried with the resizing and cost the core loop its phase margin (see the spread entry above).
+
+## Crossings
+
+The shortest benches were run once outside CI where the specification's ranges cross the corners
+(`make crossings`, schematic netlists, nominal devices). The corners are defined in
+`crossings/crossings.toml` on top of the sign-off configuration. The start-up bench runs at -40
+and 125 C at each of them.
+
+| figure | ff, 1.5 V, 125 C, res low | ss, 1.5 V, -40 C, res low | ff, 1.95 V, 125 C, res high |
+|---|---|---|---|
+| vref_tc_ppm | 22.3 | 22.0 | 22.8 |
+| err_pct, 5 uA | 0.0040 | 0.0004 | 0.0059 |
+| err_pct, 20 uA | 0.178 | 0.115 | 0.048 |
+| ota2_margin_v (least) | 0.050 | 0.094 | 0.090 |
+| vfix_v | 0.326 | 0.264 | 0.334 |
+| dc_db | 81.8 | 96.6 | 82.3 |
+| ac_1mhz_db | 30.9 | 26.0 | 32.2 |
+| t_start_us, -40 and 125 C | 15.5, 14.9 | 17.4, 17.1 | 14.1, 15.4 |
+| t_enable_us, -40 and 125 C | 7.2, 6.2 | 8.7, 9.1 | 6.8, 8.8 |
+| release_margin_mv, -40 and 125 C | 35.2, 74.5 | 37.0, 81.3 | 34.6, 39.5 |
+| release_share, -40 and 125 C | 1.40, 0.74 | 1.34, 0.70 | 2.14, 1.04 |
+| vref_v (func) | 0.5011 | 0.5017 | 0.5013 |
+| iout_rel, 5 and 20 uA | 1.091, 1.088 | 1.207, 1.206 | 0.818, 0.817 |
+| pm_deg, core loop | 72.5 | 61.7 | 71.6 |
+| pm_deg, replication loop | 61.6 | 77.6 | 73.5 |
+
+Two figures miss a row there.
+
+- IOUT at ss with low resistance is 1.207 of nominal against the 0.8 to 1.2 of func_iout. The
+  current follows the sheet resistance of res_high_po untrimmed, and the spread from 0.817 (ff,
+  res high) to 1.207 (ss, res low) uses 98.5% of the row's window. Centring it would need every
+  resistor 1.3% longer and would leave IOUT at 0.983 of nominal at tt against the 0.98 of
+  func_iout_typ, so the case is listed in `signoff/pending` instead. The production trim of a later
+  release takes the sheet resistance out.
+- The stretch row psrr_1mhz reads 26.0 dB at ss with low resistance, as at slow_cold.
+
+The first build was run at the same crossings before the resizing. At ff, 1.95 V, 125 C with high
+resistance it failed to start at -40 C (VREF wandered from 0.50 to 0.72 V with the injector firing)
+and read 445 ppm/C, and MC4 left saturation at ff, 1.5 V and 125 C (-0.133 V). Both are mended by
+the start-up and cascode entries above.
+
+A 1 ms supply ramp (`--at ramp=1m`) was run at the three corners with 40 seeds at both temperature
+ends, 240 seeds in all. Every seed starts and holds VREF within 1.93%. At 125 C the injector lets go
+while the supply is still rising, at about 0.68 V (fast_hot, nominal), with node A 16.9 mV above the
+replica and the branch at 0.42 to 0.49 of its final current over the seeds, which is under the 0.5
+of the release_share row. That row states the 10 us ramp, and the core then runs up to its working
+point with the supply, so the slow ramp is kept as a listed case. The start-up time on a 1 ms ramp
+is set by the ramp (410 to 820 us).
 
 ## Measurement traps
 
