@@ -12,17 +12,38 @@ vout iout 0 0.5
 
 .nodeset v(xdut.xloops.a)=0.7 v(xdut.xloops.b)=0.7
 
+* saturation sense: a copy of each checked device, outside the IP, biased by buffers from the core's nets
+* so that its vds and vdsat are read by name on the schematic and on the extracted core alike
+ed1 sense_d1 0 xdut.xloops.xcore.d1 0 1
+ed4 sense_d4 0 xdut.xloops.xcore.d4 0 1
+eo1 sense_o1 0 xdut.xloops.xcore.o1 0 1
+eo1b sense_o1b 0 xdut.xloops.xcore.o1b 0 1
+et2 sense_t2 0 xdut.xloops.xcore.t2 0 1
+enb sense_nb 0 xdut.xloops.nb 0 1
+egr sense_gr 0 xdut.gc4 0 1
+eg sense_g 0 xdut.g 0 1
+eiout sense_iout 0 iout 0 1
+evdd sense_vdd 0 vdd 0 1
+xsense_ma1 sense_o1b sense_d4 sense_t2 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+xsense_ma2 sense_o1 sense_d1 sense_t2 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
+xsense_ma4 sense_o1 sense_o1b sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsense_ma5 sense_t2 sense_nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
+xsense_ma6 sense_gr sense_o1 sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2
+xsense_ma7 sense_gr sense_nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
+xsense_mc4 sense_iout sense_gr sense_d4 sense_d4 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4
+xsense_mp4 sense_d4 sense_g sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=4
+
 .control
 save v(vref) v(vdd) v(xdut.xloops.xcore.d1)
 + @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
-+ @m.xdut.xloops.xcore.xma1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xloops.xcore.xma1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xloops.xcore.xma2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xloops.xcore.xma2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xloops.xcore.xma4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xloops.xcore.xma4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xloops.xcore.xma5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xloops.xcore.xma5.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xloops.xcore.xma6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xloops.xcore.xma6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xloops.xcore.xma7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xloops.xcore.xma7.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xloops.xcore.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xloops.xcore.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xloops.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xloops.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xsense_ma1.msky130_fd_pr__nfet_01v8[vds] @m.xsense_ma1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_ma2.msky130_fd_pr__nfet_01v8[vds] @m.xsense_ma2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xsense_ma5.msky130_fd_pr__nfet_01v8[vds] @m.xsense_ma5.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_ma6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense_ma6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xsense_ma7.msky130_fd_pr__nfet_01v8[vds] @m.xsense_ma7.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + i(vout)
 dc vout 0.2 0.9 0.01
 
@@ -33,14 +54,14 @@ let vref = v(vref)
 let vfix = v(vdd) - v(xdut.xloops.xcore.d1)
 
 * saturation margins of the replication amplifier, the output cascode and the output unit
-let margin_ma1 = abs(@m.xdut.xloops.xcore.xma1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xloops.xcore.xma1.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ma2 = abs(@m.xdut.xloops.xcore.xma2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xloops.xcore.xma2.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ma4 = abs(@m.xdut.xloops.xcore.xma4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloops.xcore.xma4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_ma5 = abs(@m.xdut.xloops.xcore.xma5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xloops.xcore.xma5.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ma6 = abs(@m.xdut.xloops.xcore.xma6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloops.xcore.xma6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_ma7 = abs(@m.xdut.xloops.xcore.xma7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xloops.xcore.xma7.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mc4 = abs(@m.xdut.xloops.xcore.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloops.xcore.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_mp4 = abs(@m.xdut.xloops.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloops.xcore.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_ma1 = abs(@m.xsense_ma1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_ma2 = abs(@m.xsense_ma2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_ma4 = abs(@m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_ma5 = abs(@m.xsense_ma5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma5.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_ma6 = abs(@m.xsense_ma6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_ma6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_ma7 = abs(@m.xsense_ma7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma7.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mc4 = abs(@m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_mp4 = abs(@m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
 set wr_singlescale
 set wr_vecnames

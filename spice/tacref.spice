@@ -12,7 +12,8 @@ xrout VREF VSS tacref_rout
 xbias VDD VSS EN G VCP NB tacref_bias
 xsu VDD VSS EN G A tacref_startup
 
-* estimated wire loads, about 0.2 fF/um of routing across a 150 um core; dropped once the core is extracted
+* estimated loads of the routing between the blocks, about 0.2 fF/um over a 150 um span, because only
+* tacref_core is drawn and its own wiring comes from its extraction
 cwire_g G VSS 60f
 cwire_vcp VCP VSS 30f
 cwire_nb NB VSS 40f
@@ -21,7 +22,6 @@ cwire_b B VSS 30f
 cwire_c C VSS 20f
 cwire_ta TA VSS 20f
 cwire_tb TB VSS 20f
-cwire_gc4 GC4 VSS 10f
 cwire_vref VREF VSS 20f
 cwire_iout IOUT VSS 20f
 .ends
