@@ -164,8 +164,14 @@ foreach net $channel_nets {
 set finger_w [expr {double($mirror_w) / $mirror_nf}]
 set cell_w [width_of $mirror_l 1]
 set cell_pitch [expr {$cell_w + $gap}]
-set columns 7
-set rows $mirror_nf
+# seven columns hold one finger of every unit in each row; wider fingers fall back to fewer columns,
+# with the spare slots at the start of the first row and the end of the last, next to the end dummies
+set units [expr {7 * $mirror_nf}]
+foreach columns {7 6 5 4} {
+    if {($columns + 2) * $cell_pitch - $gap <= 136} break
+}
+set rows [expr {int(ceil(double($units) / $columns))}]
+if {($rows * $columns) % 2} {incr rows}
 set slots [expr {$rows * $columns}]
 set row_pitch [expr {$finger_w + 1.6}]
 set mirror_y0 [expr {$ring1_y1 + 1.2 + $finger_w / 2.0 + 0.55}]
@@ -173,7 +179,7 @@ set array_w [expr {($columns + 2) * $cell_pitch - $gap}]
 set array_x1 [expr {$x0 + $array_w}]
 
 set mirror_nets {D1 D2 D3 D4 E1 E2 E3}
-set half {}
+set half [lrepeat [expr {($slots - $units) / 2}] VDD]
 for {set k 0} {$k < $mirror_nf / 2} {incr k} {lappend half {*}$mirror_nets}
 for {set s 0} {$s < $slots} {incr s} {
     if {$s < $slots / 2} {set slot($s) [lindex $half $s]} else {set slot($s) [lindex $half [expr {$slots - 1 - $s}]]}
@@ -192,26 +198,28 @@ for {set r 0} {$r < $rows} {incr r} {
     foreach net [list VDD {*}$mirror_nets] {hwire m2 [expr {$x0 - 0.3}] [expr {$array_x1 + 0.3}] $mtrack($r,$net) 0.4}
     hwire m2 1.2 $x0 $mtrack($r,VDD) 0.4
 
+    set active {}
     for {set c -1} {$c <= $columns} {incr c} {
         set x [expr {$x0 + ($c + 1) * $cell_pitch + $cell_w / 2.0}]
         place mp_${r}_[expr {$c + 1}] pfet_01v8_lvt $x $y w $finger_w l $mirror_l nf 1 guard 0
         set left [strip $x $mirror_l 1 0]
         set right [strip $x $mirror_l 1 1]
+        set s [expr {$r * $columns + $c}]
         if {$c < 0 || $c >= $columns} {
             set net VDD
         } else {
-            set net $slot([expr {$r * $columns + $c}])
+            set net $slot($s)
         }
-        if {$r >= $rows / 2} {lassign [list $right $left] left right}
+        if {$net eq "VDD"} {
+            drop $x [expr {$y - [gate_dy p $finger_w]}] $mtrack($r,VDD)
+        } else {
+            lappend active $x
+        }
+        if {$s >= $slots / 2} {lassign [list $right $left] left right}
         via1 $left $mtrack($r,VDD)
         via1 $right $mtrack($r,$net)
     }
-    set first [expr {$x0 + $cell_pitch + $cell_w / 2.0}]
-    set last [expr {$first + ($columns - 1) * $cell_pitch}]
-    foreach side {-1 1} {gate_bar $first $last [expr {$y + $side * [gate_dy p $finger_w]}]}
-    foreach x [list [expr {$first - $cell_pitch}] [expr {$last + $cell_pitch}]] {
-        drop $x [expr {$y - [gate_dy p $finger_w]}] $mtrack($r,VDD)
-    }
+    foreach side {-1 1} {gate_bar [lindex $active 0] [lindex $active end] [expr {$y + $side * [gate_dy p $finger_w]}]}
 }
 for {set r 0} {$r < $rows - 1} {incr r} {
     set y [expr {($row_y($r) + $row_y([expr {$r + 1}])) / 2.0}]
@@ -306,7 +314,7 @@ foreach net $sw_tracks {
     set ty [expr {$ty + 0.8}]
 }
 set sw_x1 [expr {$sw_x0 + 5 * $sw_step + [width_of $switch_l 1]}]
-foreach net $sw_tracks {hwire m2 [expr {$sw_x0 - 0.3}] [expr {$sw_x1 + 0.3}] $strack($net) 0.3}
+foreach net $sw_tracks {hwire m2 [expr {$sw_x0 - 0.3}] [expr {$sw_x1 + 0.3}] $strack($net) 0.4}
 set names {MS1D MS2D MS3D MS1G MS2G MS3G}
 for {set i 0} {$i < 6} {incr i} {
     set x [expr {$sw_x0 + $i * $sw_step + [width_of $switch_l 1] / 2.0}]
@@ -342,8 +350,8 @@ foreach net $ota_tracks {
     set ptrack($net) $ty
     set ty [expr {$ty + 0.8}]
 }
-foreach net $ota_tracks {hwire m2 [expr {$ota_x0 - 0.3}] [expr {$ota_x1 + 1.2}] $ptrack($net) 0.3}
-hwire m2 $ota_x1 [expr {$ota_x1 + 2.0}] $ptrack(VDD) 0.3
+foreach net $ota_tracks {hwire m2 [expr {$ota_x0 - 0.3}] [expr {$ota_x1 + 1.2}] $ptrack($net) 0.4}
+hwire m2 $ota_x1 [expr {$ota_x1 + 2.0}] $ptrack(VDD) 0.4
 place ma3 pfet_01v8_lvt $ma3_x $band_y w $load_w l $load_l nf 1 guard 0
 place ma4 pfet_01v8_lvt $ma4_x $band_y w $load_w l $load_l nf 1 guard 0
 place ma6 pfet_01v8_lvt $ma6_x $band_y w $stage_fw l $stage_l nf $stage_nf guard 0
@@ -386,7 +394,7 @@ ring nsc nsd [expr {$x0 - 1.0}] $ring2_y1 $ring2_x2 $ring1_y1
 
 # output cascode MC4 in its own well, body on D4
 set mc4_fw [expr {double($out_casc_w) / $out_casc_nf}]
-set mc4_x [expr {$ring2_x2 + 8.0}]
+set mc4_x [expr {$ring2_x2 + 3.0 + [width_of $out_casc_l $out_casc_nf] / 2.0 + 1.2}]
 set mc4_y [expr {$band_y - 1.5}]
 place mc4 pfet_01v8_lvt $mc4_x $mc4_y w $mc4_fw l $out_casc_l nf $out_casc_nf guard 1 viagt 100
 set mc4_dy [expr {min(1.2, $mc4_fw / 4.0)}]
@@ -434,7 +442,7 @@ set pair_n [llength $pair_order]
 set ma5_x [expr {$pair_x([expr {$pair_n - 1}]) + $pair_cell / 2.0 + 1.0 + $tail_cell / 2.0}]
 set ma7_x [expr {$ma5_x + $tail_cell + $gap}]
 set n_x1 [expr {$ma7_x + $tail_cell / 2.0}]
-foreach net $n_tracks {hwire m2 [expr {$n_x0 - 1.2}] [expr {$n_x1 + 0.3}] $ntrack($net) 0.3}
+foreach net $n_tracks {hwire m2 [expr {$n_x0 - 1.2}] [expr {$n_x1 + 0.3}] $ntrack($net) 0.4}
 place ma5 nfet_01v8 $ma5_x $lower_y w $tail_fw l $tail_l nf $tail_nf guard 0
 place ma7 nfet_01v8 $ma7_x $lower_y w $tail_fw l $tail_l nf $tail_nf guard 0
 for {set k 0} {$k <= $tail_nf} {incr k} {
@@ -451,7 +459,7 @@ for {set i 0} {$i < $pair_n} {incr i} {
     if {[lindex $pair_order $i] == 1} {lappend a_list $pair_x($i)} else {lappend b_list $pair_x($i)}
 }
 foreach x $a_list {via1 $x $pair_top}
-hwire m2 [lindex $a_list 0] [expr {[lindex $a_list end] + 0.6}] $pair_top 0.3
+hwire m2 [lindex $a_list 0] [expr {[lindex $a_list end] + 0.6}] $pair_top 0.4
 gate_bar [lindex $b_list 0] [lindex $b_list end] $pair_bottom
 set tail_top [expr {$lower_y + [gate_dy n $tail_fw]}]
 gate_bar [gate_x $ma5_x $tail_l $tail_nf 0] [gate_x $ma7_x $tail_l $tail_nf [expr {$tail_nf - 1}]] $tail_top
@@ -499,7 +507,7 @@ set rz_bottom [expr {$rz_y - $rz_l / 2.0 - 1.0}]
 
 # channel between the n-well band and the substrate band
 set channel_x1 [expr {$rz_x + 1.0}]
-foreach net $channel_nets {hwire m2 0.4 $channel_x1 $track($net) 0.3}
+foreach net $channel_nets {hwire m2 0.4 $channel_x1 $track($net) 0.4}
 port_label VSS m2 0.8 $track(VSS)
 port_label A m2 0.8 $track(A)
 port_label RANGE m2 0.8 $track(RANGE)
