@@ -42,8 +42,8 @@ lvs: layout netlist
 pex: layout netlist
 	signoff extract $(CONFIG) tacref_core
 	for corner in tt slow_cold fast_hot; do \
-	  signoff sim $(CONFIG) tc --corner $$corner -j $(JOBS) --out build/pex || exit 1; \
-	  signoff sim $(CONFIG) copy --corner $$corner --at range=0,1 -j $(JOBS) --out build/pex || exit 1; \
+	  signoff sim $(CONFIG) tc --corner $$corner -j $(JOBS) --out build/pex/$$corner/tc || exit 1; \
+	  signoff sim $(CONFIG) copy --corner $$corner --at range=0,1 -j $(JOBS) --out build/pex/$$corner/copy || exit 1; \
 	done
 
 png: layout
