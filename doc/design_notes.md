@@ -69,6 +69,72 @@ now 1.2/4, which gives 0.27 to 0.45 V and keeps at least 0.1 V over the mirror's
 The budget window is not met at the hot end. Saturation of the output unit, MC4 and OTA2 over the
 whole IOUT swing is held instead by the copy_saturation row (least margin 0.12 V, at slow_cold).
 
+## Layout of tacref_core
+
+tacref_core is drawn by `layout/tacref_core.tcl`, a Magic script that places the PDK's generated
+devices and wires them in metal 1 to metal 3, with metal 4 only at the capacitor. `make layout`
+writes `build/layout/tacref_core.gds`, which is not committed. The cell measures 106.6 x 100.7 um
+(bounding box, from `signoff run signoff/core.toml`). The upper part of the cell is one
+n-well on VDD: the mirror array on top, and below it the cascodes MC1 to MC3, the range switches,
+OTA2's loads and second stage, and MIP. MC4 has its own n-well and guard ring, tied to D4. The lower
+part holds the pnp array, OTA2's pair and tails, MIN and CC2, and RZ2 runs the full height at the
+right edge. A channel between the two parts carries one metal-2 track for each net that crosses it
+(VSS, O1Z, GR, O1, O1B, A, D1, D4, RANGE, RANGEB), and metal-3 columns drop onto it from the device
+rows, each of which has its own metal-2 tracks over its fingers.
+
+| devices | arrangement |
+|---|---|
+| Q1, Q2a to Q2h | 3 x 3 kit cells at a 7.2 um pitch, Q1 in the centre, C joined by a metal-2 ring through the outer emitters |
+| MP1 to MP4, MP4R1 to MP4R3 | single 10/10 fingers in seven columns, one finger of every unit in each row, the upper rows point-symmetric to the lower ones with source and drain swapped, a dummy at both ends of every row, n-tap strips between the rows |
+| MC1 to MC3 | single fingers in the order 1 2 3 3 2 1, a dummy at each end |
+| MA1, MA2 | fingers in the order A B B A on a shared T2 track |
+| MA3, MA4 | side by side in the same orientation |
+
+Every dummy has its gate, source and drain on VDD. The sizes are variables at the top of the script
+and the floor plan follows them. Fingers too long for seven columns within 136 um (L above about
+14 um) fall back to six or fewer columns, with the spare slots beside the end dummies of the first
+and last rows. A trial build with the sizes then on branch `mismatch` (64/16 mirror units, MC4 80/2
+in eight fingers, switches 8/0.5) was 143.7 x 140.5 um and passed DRC and LVS against that branch's
+schematic. The sense copies in `benches/copy.sp` carry the sizes of MA1 to MA7, MC4 and MP4 and must
+follow any resize.
+
+## First DRC of the core layout
+
+The first build had 121 errors in Magic's full rules:
+
+- LU.3: the middle mirror rows lay more than 15 um from the n-tap ring. N-tap strips now run between
+  the rows and join the ring in local interconnect.
+- met1.6: the gate contacts that the generator draws for the 0.35 um and 0.15 um devices cover
+  0.07 um2 on their own. Unused contacts are joined by bars or lengthened by stubs.
+- capm.11 and capm.8: the tap on the bottom plate and the drop from MIN came within 1.34 um of the
+  MIM plate. The bottom plate is now reached through the generator's metal-4 strip and a via3 above
+  the plate, and CC2 was moved clear of the inverter.
+- diff/tap.3: the tap strips ran into the ring's diffusion. They end 0.5 um short of it.
+- met2.2 and met3.2: two drops met the O1 track 0.46 um apart. The substrate-side drops were moved.
+
+## First LVS of the core layout
+
+- MA2's gate bar also crossed MA1's bottom gate contact, which shorted D1 to D4. The bar now spans
+  MA2's fingers only.
+- MIP's source stub landed past the end of the VDD track, and its drain net was left open.
+- The dummies, with source and drain on VDD and the gate on G or VCP, counted as two extra
+  pfet_01v8_lvt. Their gates are now on VDD, and the mirror grid has no spare slots at today's size,
+  so the G bars stop at the active fingers and join through one metal-3 column.
+
+## Resistance extraction of the core
+
+Magic's resistance extraction serves the core, the nine pnp cells included: 4,455 resistors and
+674 capacitors. 1,664 of the resistors belong to VDD and model the n-well under the mirror as a mesh
+of up to 1e15 ohm. The copy bench's DC sweep then needs gmin stepping at each of its 71 points, and
+`signoff sim signoff/tacref.toml copy --corner tt --at range=1` takes 3.7 min on the extracted
+core against 10 s on the schematic. The other benches of `signoff/tacref.toml` together take
+4.7 min at tt with two cores on the extracted core.
+
+Extraction renumbers the devices, so `benches/copy.sp` reads vds and vdsat from bench-side copies of
+MA1, MA2, MA4 to MA7, MC4 and MP4, driven through buffers from the core's nets. At tt in the 20 uA
+range (`signoff sim ... copy --schematic`), the copies give a least margin of 0.15294 V against
+0.15291 V from the devices themselves. The nets that the other benches probe (D1, D4) keep their names.
+
 ## Measurement traps
 
 - The start-up record took its final value at the EN falling crossing, after EN had already begun
