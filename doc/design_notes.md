@@ -135,6 +135,46 @@ MA1, MA2, MA4 to MA7, MC4 and MP4, driven through buffers from the core's nets. 
 range (`signoff sim ... copy --schematic`), the copies give a least margin of 0.15294 V against
 0.15291 V from the devices themselves. The nets that the other benches probe (D1, D4) keep their names.
 
+## Rows on the extracted core
+
+`signoff run signoff/tacref.toml -j 2` simulates tacref_core from its resistance extraction and the
+other blocks from their schematics. The table gives the worst value over the three corners, next to
+the schematic figure of the README.
+
+| row | limit | schematic | extracted core | where (extracted) |
+|---|---|---|---|---|
+| vref_tc | at most 60 ppm/C | 21.7 ppm/C | 22.5 ppm/C | fast_hot |
+| copy_err_5u | at most 0.5% | 0.0048% | 0.017% | fast_hot |
+| copy_err_20u | at most 0.5% | 0.091% | 0.100% | slow_cold |
+| mc_start_hold (40 samples) | at most 4% | 3.31% | 3.83% | slow_cold, sample 6 |
+| psrr_dc | at least 50 dB | 80.6 dB | 80.7 dB | fast_hot |
+| startup_time | at most 20 us | 11.8 us | 11.9 us | slow_cold, 125 C |
+| startup_release | at most 1 nA | 0.0028 nA | 0.0028 nA | fast_hot, 125 C |
+| supply_current | at most 100 uA | 48.0 uA | 48.0 uA | tt, 20 uA range |
+| func_vref_typ | 0.495 to 0.505 V | 0.5033 V | 0.5036 V | tt |
+| func_iout_typ | 0.98 to 1.02 | 1.005 to 1.006 | 1.006 to 1.008 | tt |
+| func_vref | 0.48 to 0.52 V | 0.5011 to 0.5033 V | 0.5016 to 0.5036 V | all corners |
+| func_iout | 0.8 to 1.2 | 0.920 to 1.093 | 0.920 to 1.095 | all corners |
+| startup_enable | at most 20 us | 4.8 us | 4.8 us | slow_cold, 125 C |
+| pm_core | at least 45 deg | 70.2 deg | 70.4 deg | slow_cold |
+| pm_repl | at least 45 deg | 64.1 deg | 55.2 deg | fast_hot, 5 uA range |
+| vref_tc_typ (stretch) | at most 30 ppm/C | 21.7 ppm/C | 22.0 ppm/C | tt |
+| psrr_1mhz (stretch) | at least 30 dB | 28.0 dB | 25.1 dB, missed | slow_cold |
+
+The replication loop loses 9 degrees of phase margin to the extracted capacitance on O1 and GR, and
+the worst start-up sample comes within 0.17% of its row. `signoff run signoff/core.toml` gives the
+core alone (bench `benches/core_copy.sp`, G from a bench diode fed by 5 uA) a copy error of at
+most 0.102% (slow_cold, 20 uA range) on the extracted core.
+
+## Circuit fault on the drawn core
+
+Once tacref_core was simulated from its layout, the planted fault that swaps OTA2's inputs in the
+schematic no longer reached the simulation. The fault run extracted the unchanged layout against
+the changed schematic, and ngspice stopped on a singular D4 at every corner, which is no catch. The
+patch now swaps the two gate drops in `layout/tacref_core.tcl` as well, and its build is
+`make netlist layout`. The faulted copy_err_5u then reads 99.57 to 100% over the three corners,
+from `signoff run --only faults` on a scratch copy of the configuration.
+
 ## Measurement traps
 
 - The start-up record took its final value at the EN falling crossing, after EN had already begun
