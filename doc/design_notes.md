@@ -95,8 +95,8 @@ and the floor plan follows them. Fingers too long for seven columns within 136 u
 14 um) fall back to six or fewer columns, with the spare slots beside the end dummies of the first
 and last rows. A trial build with the sizes then on branch `mismatch` (64/16 mirror units, MC4 80/2
 in eight fingers, switches 8/0.5) was 143.7 x 140.5 um and passed DRC and LVS against that branch's
-schematic. The sense copies in `benches/copy.sp` carry the sizes of MA1 to MA7, MC4 and MP4 and must
-follow any resize.
+schematic. The sense copies in `benches/copy.sp` carry the sizes of MA1 to MA7, MC4 and MP4, and
+the G diode in `benches/core_copy.sp` is one mirror unit, so both must follow any resize.
 
 ## First DRC of the core layout
 
