@@ -126,8 +126,9 @@ The first build had 121 errors in Magic's full rules:
 Magic's resistance extraction serves the core, the nine pnp cells included: 4,574 resistors and
 668 capacitors for 79 devices. 3,858 of the resistors belong to VDD, and 1,662 of those, above
 1 Mohm, model the n-well under the mirror as a mesh of up to 1e15 ohm. The copy bench's DC sweep
-then needs gmin stepping at each of its 71 points, and `signoff sim signoff/tacref.toml copy --corner tt --at range=1` takes 3.7 min on the extracted
-core against 10 s on the schematic. The other benches of `signoff/tacref.toml` together take
+then needs gmin stepping at each of its 71 points, and
+`signoff sim signoff/tacref.toml copy --corner tt --at range=1` takes 3.7 min on the extracted core
+against 10 s on the schematic. The other benches of `signoff/tacref.toml` together take
 4.7 min at tt with two cores on the extracted core.
 
 Extraction renumbers the devices, so `benches/copy.sp` reads vds and vdsat from bench-side copies of
