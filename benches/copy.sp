@@ -30,8 +30,8 @@ xsense_ma4 sense_o1 sense_o1b sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=
 xsense_ma5 sense_t2 sense_nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
 xsense_ma6 sense_gr sense_o1 sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2
 xsense_ma7 sense_gr sense_nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
-xsense_mc4 sense_iout sense_gr sense_d4 sense_d4 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4
-xsense_mp4 sense_d4 sense_g sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=4
+xsense_mc4 sense_iout sense_gr sense_d4 sense_d4 sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8
+xsense_mp4 sense_d4 sense_g sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=4
 
 .control
 save v(vref) v(vdd) v(xdut.xloops.xcore.d1)

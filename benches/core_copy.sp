@@ -9,9 +9,10 @@ rrange range_drive range 10k
 vratio ratio 0 {1+3*range}
 
 * G from one mirror unit as a diode, VCP and NB from the bias block's own diodes
-xdiode g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 nf=4
+xdiode g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=4
 ibias g 0 5u
-xvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4
+xvcp vcp_diode vcp_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+xrvcp vcp_diode vcp 0 sky130_fd_pr__res_high_po_0p69 l=240
 ivcp vcp 0 2.5u
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2
 inb vdd nb 2.5u

@@ -1,17 +1,17 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tacref_core.tcl
 
 # device sizes (total W, L, fingers) as in xschem/tacref_core.sch
-set mirror_w 40
-set mirror_l 10
+set mirror_w 64
+set mirror_l 16
 set mirror_nf 4
 set casc_w 20
 set casc_l 2
 set casc_nf 2
-set out_casc_w 40
+set out_casc_w 80
 set out_casc_l 2
-set out_casc_nf 4
-set switch_w 4
-set switch_l 0.35
+set out_casc_nf 8
+set switch_w 8
+set switch_l 0.5
 set inv_p_w 1
 set inv_p_l 0.15
 set inv_n_w 0.5
