@@ -2,6 +2,7 @@ CELLS := tacref_core tacref_ota tacref_rnet tacref_rout tacref_bias tacref_start
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/tacref.toml
 CORE_CONFIG := signoff/core.toml
+PEX_CONFIG := signoff/pex.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CORNER ?= tt
@@ -13,7 +14,7 @@ JOBS ?= 8
 # the signoff corner that carries each process, with its resistor and capacitor skew
 corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,$(CORNER)))
 
-.PHONY: all netlist layout drc lvs pex png sim mc test signoff clean
+.PHONY: all netlist layout drc lvs pex png sim mc crossings test signoff clean
 
 all: netlist layout
 
@@ -38,29 +39,43 @@ drc: layout netlist
 lvs: layout netlist
 	signoff run $(CORE_CONFIG) --only lvs
 
-# the copy and temperature rows on the resistance-extracted core, at every corner
+# the copy and temperature rows on the core extracted with wire resistance, at every corner
 pex: layout netlist
-	signoff extract $(CONFIG) tacref_core
-	for corner in tt slow_cold fast_hot; do \
-	  signoff sim $(CONFIG) tc --corner $$corner -j $(JOBS) --out build/pex/$$corner/tc || exit 1; \
-	  signoff sim $(CONFIG) copy --corner $$corner --at range=0,1 -j $(JOBS) --out build/pex/$$corner/copy || exit 1; \
-	done
+	signoff run $(PEX_CONFIG)
 
 png: layout
 	$(PYTHON_EXE) layout/draw_png.py build/layout/tacref_core.gds doc/tacref_core.png
 
-sim: netlist
-	signoff sim $(CONFIG) tc psrr --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) -j $(JOBS) --out build/sim
-	signoff sim $(CONFIG) copy --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --at range=0,1 -j $(JOBS) --out build/sim
+sim: netlist layout
+	signoff sim $(CONFIG) tc psrr --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) -j $(JOBS) --out build/sim/dc
+	signoff sim $(CONFIG) copy --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --at range=0,1 -j $(JOBS) --out build/sim/copy
 
-mc: netlist
-	signoff sim $(CONFIG) startup --corner slow_cold --samples $(SEEDS) -j $(JOBS) --out build/mc
+# mismatch and crossings run outside CI on the schematic netlists, as recorded in doc/design_notes.md
+mc: netlist layout
+	signoff sim $(CONFIG) startup --schematic --corner slow_cold --samples $(SEEDS) -j $(JOBS) --out build/mc/slow_cold
+	signoff sim $(CONFIG) startup --schematic --corner slow_cold --at temp=125 --samples $(SEEDS) -j $(JOBS) --out build/mc/ss_125
+	signoff sim $(CONFIG) startup --schematic --corner fast_hot --at temp=-40 --samples $(SEEDS) -j $(JOBS) --out build/mc/ff_-40
+	signoff sim $(CONFIG) func --schematic --corner slow_cold --samples $(SEEDS) -j $(JOBS) --out build/mc/func_slow_cold
+
+# every run goes ahead past a miss, and the target still fails if any run missed a row or broke;
+# the startup_time row states a 10 us ramp, so the 1 ms runs always print it as missed
+CROSSINGS := ff_low_supply,ss_res_low,ff_res_high
+crossings: netlist layout
+	status=0; \
+	signoff sim crossings/crossings.toml tc copy psrr startup func loop_core loop_repl --schematic \
+	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners || status=1; \
+	signoff sim $(CONFIG) startup --schematic --samples 40 --at ramp=1m \
+	  -j $(JOBS) --out build/crossings/ramp_1ms_cold || status=1; \
+	signoff sim $(CONFIG) startup --schematic --corner slow_cold,fast_hot,tt --samples 40 --at ramp=1m --at temp=125 \
+	  -j $(JOBS) --out build/crossings/ramp_1ms_hot || status=1; \
+	exit $$status
 
 test:
 	python3 -m pytest -q tests
 
 signoff: netlist layout
 	signoff run $(CORE_CONFIG)
+	signoff run $(PEX_CONFIG)
 	signoff run $(CONFIG)
 
 clean:
