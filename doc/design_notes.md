@@ -269,6 +269,9 @@ holds VREF within 4%.
 | ss, 1.5 V, 125 C | 2.26 (seed 68) | 79.0 | 18.9 to 19.4 |
 | ff, 1.95 V, -40 C | 1.97 (seed 68) | 33.8 | 13.2 to 13.4 |
 
+The high supply at 125 C was run with 40 seeds (`--schematic --at temp=125 --at vdd=1.95`). At
+fast_hot the worst vref_dev_pct is 1.37% and the least margin 45.7 mV, and at tt 1.55% and 46.9 mV.
+
 At ss and 125 C the start-up takes up to 19.4 us against the 20 us of startup_time. The time is set
 by OTA1's 2 uA tail slewing G, which now carries about 65 pF of mirror gate. A larger tail was
 tried with the resizing and cost the core loop its phase margin (see the spread entry above).
@@ -325,7 +328,8 @@ is set by the ramp (410 to 820 us).
 
 tacref_core is drawn by `layout/tacref_core.tcl`, a Magic script that places the PDK's generated
 devices and wires them in metal 1 to metal 3, with metal 4 only at the capacitor. `make layout`
-writes `build/layout/tacref_core.gds`, which is not committed. The cell measures 106.6 x 100.7 um
+writes `build/layout/tacref_core.gds`, which is not committed. At the sizes of the schematic (64/16
+mirror units, MC4 80/2 in eight fingers, 8/0.5 steering switches) the cell measures 143.7 x 140.4 um
 (bounding box, from `signoff run signoff/core.toml`). The upper part of the cell is one
 n-well on VDD: the mirror array on top, and below it the cascodes MC1 to MC3, the range switches,
 OTA2's loads and second stage, and MIP. MC4 has its own n-well and guard ring, tied to D4. The lower
@@ -337,18 +341,17 @@ rows, each of which has its own metal-2 tracks over its fingers.
 | devices | arrangement |
 |---|---|
 | Q1, Q2a to Q2h | 3 x 3 kit cells at a 7.2 um pitch, Q1 in the centre, C joined by a metal-2 ring through the outer emitters |
-| MP1 to MP4, MP4R1 to MP4R3 | single 10/10 fingers in seven columns, one finger of every unit in each row, the upper rows point-symmetric to the lower ones with source and drain swapped, a dummy at both ends of every row, n-tap strips between the rows |
+| MP1 to MP4, MP4R1 to MP4R3 | 28 single 16/16 fingers in a grid of six columns and five rows, the upper half point-symmetric to the lower one with source and drain swapped, a dummy at both ends of every row, two spare slots as dummies beside the end dummies of the first and last rows, n-tap strips between the rows |
 | MC1 to MC3 | single fingers in the order 1 2 3 3 2 1, a dummy at each end |
 | MA1, MA2 | fingers in the order A B B A on a shared T2 track |
 | MA3, MA4 | side by side in the same orientation |
 
 Every dummy has its gate, source and drain on VDD. The sizes are variables at the top of the script
-and the floor plan follows them. Fingers too long for seven columns within 136 um (L above about
-14 um) fall back to six or fewer columns, with the spare slots beside the end dummies of the first
-and last rows. A trial build with the sizes then on branch `mismatch` (64/16 mirror units, MC4 80/2
-in eight fingers, switches 8/0.5) was 143.7 x 140.5 um and passed DRC and LVS against that branch's
-schematic. The sense copies in `benches/copy.sp` carry the sizes of MA1 to MA7, MC4 and MP4, and
-the G diode in `benches/core_copy.sp` is one mirror unit, so both must follow any resize.
+and the floor plan follows them. Seven columns would hold one finger of every unit in each row, but
+a 16 um finger fits only six within 136 um. The first layout was drawn at the sizes of the first
+build (40/10 units) and measured 106.6 x 100.7 um. The sense copies in `benches/copy.sp` carry the
+sizes of MA1 to MA7, MC4 and MP4, and the G diode in `benches/core_copy.sp` is one mirror unit, so
+both must follow any resize.
 
 ## First DRC of the core layout
 
@@ -370,18 +373,26 @@ The first build had 121 errors in Magic's full rules:
   MA2's fingers only.
 - MIP's source stub landed past the end of the VDD track, and its drain net was left open.
 - The dummies, with source and drain on VDD and the gate on G or VCP, counted as two extra
-  pfet_01v8_lvt. Their gates are now on VDD, and the mirror grid has no spare slots at today's size,
-  so the G bars stop at the active fingers and join through one metal-3 column.
+  pfet_01v8_lvt. Their gates are now on VDD, and the G bars stop at the active fingers of each row
+  and join through one metal-3 column.
 
 ## Resistance extraction of the core
 
-Magic's resistance extraction serves the core, the nine pnp cells included: 4,574 resistors and
-668 capacitors for 79 devices. 3,858 of the resistors belong to VDD, and 1,662 of those, above
-1 Mohm, model the n-well under the mirror as a mesh of up to 1e15 ohm. The copy bench's DC sweep
-then needs gmin stepping at each of its 71 points, and
-`signoff sim signoff/tacref.toml copy --corner tt --at range=1` takes 3.7 min on the extracted core
-against 10 s on the schematic. The other benches of `signoff/tacref.toml` together take
-4.7 min at tt with two cores on the extracted core.
+Magic's resistance extraction serves the core, the nine pnp cells included, but it costs too much
+for every bench. At the drawn sizes it gives 9,333 resistors and 671 capacitors for the core's
+devices, and 8,595 of the resistors belong to VDD. They range from 1 ohm to 1e14 ohm, because the
+n-well under the mirror is extracted as a mesh. The copy bench's DC sweep then needs gmin stepping
+at each of its 71 points (up to 12.9 min for one run against 10 s on the schematic), and a start-up
+transient takes 55 s against 3 s. With the core extracted this way, `signoff run
+signoff/tacref.toml -j 8` spent 1,941 s on its rows (about 250 CPU-minutes, three quarters of them
+in the 126 start-up runs), which cannot fit CI on a two-core machine. A shunt of 1e12 ohm from every
+node (`rshunt`) and a larger iteration limit (`itl2=400`) were tried on one copy run, and neither
+removed the gmin stepping.
+
+`signoff/tacref.toml` therefore extracts the core with capacitance only, and `signoff/pex.toml`
+runs vref_tc and both copy rows on the core extracted with resistance, against the same limits, at
+the three corners. CI runs both, and `signoff/pending` keeps the finding on the extraction as a tool
+row.
 
 Extraction renumbers the devices, so `benches/copy.sp` reads vds and vdsat from bench-side copies of
 MA1, MA2, MA4 to MA7, MC4 and MP4, driven through buffers from the core's nets. At tt in the 20 uA
@@ -390,34 +401,38 @@ range (`signoff sim ... copy --schematic`), the copies give a least margin of 0.
 
 ## Rows on the extracted core
 
-`signoff run signoff/tacref.toml -j 2` simulates tacref_core from its resistance extraction and the
-other blocks from their schematics. The table gives the worst value over the three corners, next to
-the schematic figure of the README.
+The table gives the worst value over the three corners. The schematic column is `signoff run
+signoff/tacref.toml` before the core was drawn in. The capacitance column is the same run with
+tacref_core extracted with capacitance and the other leaves on their schematics. The resistance
+column for every row is the one full run of `signoff/tacref.toml` with the core extracted with
+wire resistance. `signoff run signoff/pex.toml` gives the same three figures for vref_tc and the
+copy rows (22.4 ppm/C at fast_hot, 0.011% at slow_cold and 0.098% at fast_hot).
 
-| row | limit | schematic | extracted core | where (extracted) |
+| row | limit | schematic | core, capacitance | core, resistance |
 |---|---|---|---|---|
-| vref_tc | at most 60 ppm/C | 21.7 ppm/C | 22.5 ppm/C | fast_hot |
-| copy_err_5u | at most 0.5% | 0.0048% | 0.017% | fast_hot |
-| copy_err_20u | at most 0.5% | 0.091% | 0.100% | slow_cold |
-| mc_start_hold (40 samples) | at most 4% | 3.31% | 3.83% | slow_cold, sample 6 |
-| psrr_dc | at least 50 dB | 80.6 dB | 80.7 dB | fast_hot |
-| startup_time | at most 20 us | 11.8 us | 11.9 us | slow_cold, 125 C |
-| startup_release | at most 1 nA | 0.0028 nA | 0.0028 nA | fast_hot, 125 C |
-| supply_current | at most 100 uA | 48.0 uA | 48.0 uA | tt, 20 uA range |
-| func_vref_typ | 0.495 to 0.505 V | 0.5033 V | 0.5036 V | tt |
-| func_iout_typ | 0.98 to 1.02 | 1.005 to 1.006 | 1.006 to 1.008 | tt |
-| func_vref | 0.48 to 0.52 V | 0.5011 to 0.5033 V | 0.5016 to 0.5036 V | all corners |
-| func_iout | 0.8 to 1.2 | 0.920 to 1.093 | 0.920 to 1.095 | all corners |
-| startup_enable | at most 20 us | 4.8 us | 4.8 us | slow_cold, 125 C |
-| pm_core | at least 45 deg | 70.2 deg | 70.4 deg | slow_cold |
-| pm_repl | at least 45 deg | 64.1 deg | 55.2 deg | fast_hot, 5 uA range |
-| vref_tc_typ (stretch) | at most 30 ppm/C | 21.7 ppm/C | 22.0 ppm/C | tt |
-| psrr_1mhz (stretch) | at least 30 dB | 28.0 dB | 25.1 dB, missed | slow_cold |
+| vref_tc | at most 60 ppm/C | 22.9 ppm/C | 22.9 ppm/C | 22.4 ppm/C |
+| copy_err_5u | at most 0.5% | 0.0033% | 0.0041% | 0.011% |
+| copy_err_20u | at most 0.5% | 0.087% | 0.082% | 0.098% |
+| mc_start_hold (40 samples) | at most 4% | 1.93% | 2.08% | 2.13% |
+| psrr_dc | at least 50 dB | 81.8 dB | 81.8 dB | 81.7 dB |
+| startup_time | at most 20 us | 19.12 us | 19.16 us | 19.15 us |
+| startup_release | at most 1 nA | 0.0028 nA | 0.0028 nA | 0.0028 nA |
+| supply_current | at most 100 uA | 47.0 uA | 47.0 uA | 47.1 uA |
+| func_vref_typ | 0.495 to 0.505 V | 0.5033 V | 0.5033 V | 0.5036 V |
+| func_iout (least) | 0.8 to 1.2 | 0.905 | 0.905 | 0.905 |
+| startup_enable | at most 20 us | 11.7 us | 11.8 us | 11.8 us |
+| pm_core | at least 45 deg | 58.9 deg | 59.1 deg | 59.0 deg |
+| pm_repl | at least 45 deg | 62.3 deg | 51.2 deg | 51.2 deg |
+| range_settle | at most 5 us | 0.33 us | 2.0 us | 2.0 us |
+| vref_sigma | at most 4.2 mV | 4.07 mV | 3.52 mV | 3.53 mV |
+| psrr_1mhz (stretch) | at least 30 dB | 25.9 dB | 24.6 dB | 24.6 dB |
 
-The replication loop loses 9 degrees of phase margin to the extracted capacitance on O1 and GR, and
-the worst start-up sample comes within 0.17% of its row. `signoff run signoff/core.toml` gives the
-core alone (bench `benches/core_copy.sp`, G from a bench diode fed by 5 uA) a copy error of at
-most 0.102% (slow_cold, 20 uA range) on the extracted core.
+The replication loop loses 11 degrees of phase margin to the extracted capacitance on O1 and GR,
+and the range step settles more slowly for the same reason. vref_sigma differs between the
+netlists because the extracted devices draw their mismatch under other names. `signoff run
+signoff/core.toml` gives the core alone (bench `benches/core_copy.sp`, G from a bench diode fed by
+5 uA) a copy error of at most 0.195% (fast_hot, 20 uA range) with the core extracted with
+resistance.
 
 ## Circuit fault on the drawn core
 
@@ -444,11 +459,13 @@ from `signoff run --only faults` on a scratch copy of the configuration.
 
 ## Known behaviour kept
 
-At power-up VREF overshoots to as much as 1.23 V and IOUT in the 5 uA range to 14.9 uA for about
-1 us, because the injector is released only once the branch current has passed its final value
-(release share 0.64 to 2.28 over the runs above). The startup bench prints both peaks (vref_peak_v,
+At power-up VREF overshoots for about 1 us, to as much as 1.06 V at the three corners and 1.31 V
+at ff with high resistance and -40 C, and IOUT in the 5 uA range to 12.8 uA. The injector is
+released only when the branch current is near or past its final value (release share 0.70 to 2.14
+over the 10 us ramps at the corners and crossings, core extracted at the corners). The startup bench prints both peaks (vref_peak_v,
 iout_peak_ua) from the supply ramp and from the EN restart. A receiving node that cannot take that
 must be held until VREF settles. The start-up port list has no NB, because the comparator runs from
 its own always-on bias and needs nothing from the core before it starts.
 
-The worst mismatch sample of mc_start_hold is 1.93% against the 4% row, at slow_cold (sample 26).
+The worst mismatch sample of mc_start_hold is 2.08% against the 4% row, at slow_cold (sample 21,
+core extracted with capacitance), and 1.93% on the schematic (sample 26).
