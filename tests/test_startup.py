@@ -80,7 +80,17 @@ def test_hold_deviation_takes_the_worst_window(scripts, bumps):
     assert figures["vref_dev_pct"] == pytest.approx(0.8, rel=1e-3)
 
 
-def test_hold_windows_skip_the_first_25_us(scripts):
+def test_ramp_hold_window_starts_15_us_after_the_ramp_ends(scripts):
+    # a 38 us ramp ends at 40 us, so a bump at 50 us is skipped and one at 60 us is held
+    data = record(bumps=((50 * US, 0.03), (60 * US, 0.008)))
+    slow = 1.8 * np.clip((data["time"] - RAMP) / (38 * US), 0, 1)
+    data["en"] = np.where(data["time"] < 100 * US, slow, data["en"])
+    data["vdd"] = slow
+    figures, _ = scripts.startup.measure(data)
+    assert figures["vref_dev_pct"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_hold_windows_skip_the_settling_after_each_edge(scripts):
     figures, _ = scripts.startup.measure(record(bumps=((20 * US, 0.03), (170 * US, 0.03))))
     assert figures["vref_dev_pct"] < 0.01
 
