@@ -14,9 +14,11 @@ JOBS ?= 8
 # the signoff corner that carries each process, with its resistor and capacitor skew
 corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,$(CORNER)))
 
-.PHONY: all netlist layout drc lvs pex png sim mc crossings test signoff clean
+.PHONY: all netlist layout drc lvs pex png sim mc crossings model trim test signoff clean
 
-all: netlist layout
+OSDI := build/model/tacref.osdi
+
+all: netlist layout $(OSDI)
 
 netlist: $(NETLISTS)
 
@@ -33,6 +35,24 @@ build/layout/tacref_core.gds: layout/tacref_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tacref_core.tcl < /dev/null
 	test -s $@
 
+$(OSDI): model/tacref.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the fit and its comparison with the transistors at one corner, over -40 to 125 C
+model: netlist layout $(OSDI)
+	signoff sim $(CONFIG) model --corner $(corner_name) --at vdd=$(VDD) --out build/model/fit
+
+# the PTAT ratio trim study on the model at each corner's mismatch samples, too long for CI;
+# the record goes to doc/trim.md, and a sample that gave no fit is named there
+trim: netlist layout $(OSDI)
+	status=0; \
+	for corner in slow_cold tt fast_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples $(SEEDS) -j $(JOBS) --out build/trim/$$corner || status=1; \
+	done; \
+	python3 model/trim.py build/trim --output doc/trim.md || status=1; \
+	exit $$status
+
 drc: layout netlist
 	signoff run $(CORE_CONFIG) --only drc
 
@@ -46,12 +66,12 @@ pex: layout netlist
 png: layout
 	$(PYTHON_EXE) layout/draw_png.py build/layout/tacref_core.gds doc/tacref_core.png
 
-sim: netlist layout
+sim: netlist layout $(OSDI)
 	signoff sim $(CONFIG) tc psrr --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) -j $(JOBS) --out build/sim/dc
 	signoff sim $(CONFIG) copy --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --at range=0,1 -j $(JOBS) --out build/sim/copy
 
 # mismatch and crossings run outside CI on the schematic netlists, as recorded in doc/design_notes.md
-mc: netlist layout
+mc: netlist layout $(OSDI)
 	signoff sim $(CONFIG) startup --schematic --corner slow_cold --samples $(SEEDS) -j $(JOBS) --out build/mc/slow_cold
 	signoff sim $(CONFIG) startup --schematic --corner slow_cold --at temp=125 --samples $(SEEDS) -j $(JOBS) --out build/mc/ss_125
 	signoff sim $(CONFIG) startup --schematic --corner fast_hot --at temp=-40 --samples $(SEEDS) -j $(JOBS) --out build/mc/ff_-40
@@ -60,7 +80,7 @@ mc: netlist layout
 # every run goes ahead past a miss, and the target still fails if any run missed a row or broke;
 # the startup_time row states a 10 us ramp, so the 1 ms runs always print it as missed
 CROSSINGS := ff_low_supply,ss_res_low,ff_res_high
-crossings: netlist layout
+crossings: netlist layout $(OSDI)
 	status=0; \
 	signoff sim crossings/crossings.toml tc copy psrr startup func loop_core loop_repl --schematic \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners || status=1; \
@@ -73,7 +93,7 @@ crossings: netlist layout
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout $(OSDI)
 	signoff run $(CORE_CONFIG)
 	signoff run $(PEX_CONFIG)
 	signoff run $(CONFIG)

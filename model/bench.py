@@ -1,0 +1,260 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT / "meas"))
+sys.path.append(str(ROOT / "model"))
+# spicedata pins numpy to one thread, so it comes first
+from spicedata import DataError, check_working_point, format_figures, read_wrdata, require
+
+import numpy as np
+
+from fit import (TNOM, FitError, area_ratio, box_tc_ppm, branch_current, core_node_voltages, fit_pnp,
+                 fit_resistor, reference_voltage)
+
+# block bias, near the core's operating point at 27 C
+I_LOW = 1.5e-6
+I_HIGH = 3.0e-6
+V_NODE = 0.70
+V_R2 = 0.645
+V_OUT = 0.50
+V_LOW = 0.15
+
+# reach of the bench's offset source in amplifier.sp
+OFFSET_CLAMP = 20e-3
+
+TEMPERATURE_LOW = -40.0
+TEMPERATURE_HIGH = 125.0
+TEMPERATURE_STEP = 5.0
+NGSPICE_MINUTES = 10
+
+# the Verilog-A and fit.py evaluate the same equations; more than this means a lost parameter
+EQUATION_TOLERANCE = 20e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def write_deck(template, path, substitutions):
+    text = template
+    for key, value in substitutions.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in "".join(line for line in text.splitlines() if not line.startswith("*")):
+        leftover = [line for line in text.splitlines() if "@" in line and not line.startswith("*")]
+        raise BenchError(f"{path.name}: unfilled placeholder in {leftover[0]!r}")
+    path.write_text(text)
+
+
+def ngspice(deck, directory):
+    log = deck.with_suffix(".log")
+    try:
+        completed = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=directory,
+                                   stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
+                                   timeout=NGSPICE_MINUTES * 60)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name} ran past {NGSPICE_MINUTES} minutes") from None
+    text = log.read_text(errors="replace") if log.exists() else ""
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
+    if completed.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {completed.returncode}"
+        raise BenchError(f"{deck.name}: {reason} (see {log})")
+
+
+def tc_deck(header, netlist):
+    # the tc row's own deck, with the models and cells that signoff hands a command
+    lines = (ROOT / "benches" / "tc.sp").read_text().splitlines()
+    top = ".include ../spice/tacref.spice"
+    if top not in lines:
+        raise BenchError(f"benches/tc.sp no longer holds {top!r}")
+    body = [f".include {ROOT}/spice/tacref.spice" if line == top else line for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def temperature_grid(data, scale="temp-sweep"):
+    require(data, scale)
+    temp_c = data[scale]
+    if abs(temp_c[0] - TEMPERATURE_LOW) > 1e-6 or abs(temp_c[-1] - TEMPERATURE_HIGH) > 1e-6:
+        raise BenchError(f"sweep runs {temp_c[0]:g} to {temp_c[-1]:g} C, not {TEMPERATURE_LOW:g} to "
+                         f"{TEMPERATURE_HIGH:g} C")
+    return temp_c
+
+
+def fit_blocks(data):
+    # two currents (inner) at each temperature (outer)
+    names = ("vbe1", "vbe2", "rs_a", "rs_b", "r2", "tap_a", "tap_b", "rout")
+    require(data, *names)
+    temp_c = np.arange(TEMPERATURE_LOW, TEMPERATURE_HIGH + 1.0, TEMPERATURE_STEP)
+    if data["vbe1"].size != 2 * temp_c.size:
+        raise BenchError(f"blocks.dat holds {data['vbe1'].size} points, not two currents at {temp_c.size} "
+                         "temperatures")
+    table = {name: data[name].reshape(temp_c.size, 2) for name in names}
+
+    parameters, quality = {}, {}
+    for unit in ("1", "2"):
+        vbe = table[f"vbe{unit}"]
+        pnp = fit_pnp(temp_c, [I_LOW, I_HIGH], [vbe[:, 0], vbe[:, 1]])
+        parameters |= {f"is{unit}": pnp["is0"], f"eg{unit}": pnp["eg"], f"xti{unit}": pnp["xti"],
+                       f"nf{unit}": pnp["nf"]}
+        quality[f"q{unit}_rms_mv"] = pnp["rms_mv"]
+    for name in ("r2", "rs_a", "rs_b", "rout"):
+        resistor = fit_resistor(temp_c, table[name][:, 0])
+        parameters[name] = resistor["r0"]
+        parameters[f"{name}_tc1"] = resistor["tc1"]
+        parameters[f"{name}_tc2"] = resistor["tc2"]
+        quality[f"{name}_worst"] = resistor["worst"]
+    for name in ("tap_a", "tap_b"):
+        parameters[name] = float(np.interp(TNOM, temp_c, table[name][:, 0]))
+    parameters["vos"] = 0.0
+    parameters["copy_a"] = 1.0
+    parameters["copy_vref"] = 1.0
+    return temp_c, parameters, quality
+
+
+def mirror_runs(temp_c, target):
+    lines = []
+    for index, (temp, current) in enumerate(zip(temp_c, target)):
+        lines += [f"option temp={temp:.6g}", f"alter itarget dc = {current:.9g}", "op",
+                  "let vsg = v(vdd) - v(g)", f"let ib = {current:.9g}",
+                  "let ivref = i(vvref_low)", "let iout_low = i(viout_low)",
+                  "let ib_high = i(vb_high)", "let iout_high = i(viout_high)",
+                  "let ia_pair = i(va_pair)", "let ib_pair = i(vb_pair)",
+                  f"wrdata mirror_{index}.dat vsg ib ivref iout_low ib_high iout_high ia_pair ib_pair"]
+    return "\n".join(lines)
+
+
+def fit_mirror(directory, temp_c):
+    # gate drive for the fitted branch current, and the copies at that drive
+    drive, copies = [], {"copy_vref": [], "copy_low": [], "copy_high": [], "copy_a": []}
+    for index, temp in enumerate(temp_c):
+        data = read_wrdata(directory / f"mirror_{index}.dat")
+        names = ("vsg", "ib", "ivref", "iout_low", "ib_high", "iout_high", "ia_pair", "ib_pair")
+        require(data, *names)
+        point = {name: float(data[name][0]) for name in names}
+        if min(point[name] for name in names[1:]) <= 0:
+            raise BenchError(f"a mirror branch carries no current at {temp:g} C")
+        if not 0.2 < point["vsg"] < 1.0:
+            raise BenchError(f"the bench's gate drive ran to its end ({point['vsg']:.3g} V) at {temp:g} C")
+        drive.append(point["vsg"])
+        copies["copy_vref"].append(point["ivref"] / point["ib"])
+        copies["copy_low"].append(point["iout_low"] / point["ib"])
+        copies["copy_high"].append(point["iout_high"] / point["ib_high"])
+        copies["copy_a"].append(point["ia_pair"] / point["ib_pair"])
+    spread = {name: float(np.ptp(values)) for name, values in copies.items()}
+    return np.array(drive), {name: float(np.mean(values)) for name, values in copies.items()}, spread
+
+
+def amplifier_runs(temp_c, drive, common_mode):
+    lines = []
+    for index, (temp, vsg, vcm) in enumerate(zip(temp_c, drive, common_mode)):
+        lines += [f"option temp={temp:.6g}", f"alter vsg dc = {vsg:.9g}", f"alter vcm dc = {vcm:.9g}", "op",
+                  "let offset = v(ta) - v(tb)", "let error = v(gota) - v(g)",
+                  f"wrdata amplifier_{index}.dat offset error"]
+    return "\n".join(lines)
+
+
+def fit_amplifier(directory, temp_c):
+    offsets = []
+    for index, temp in enumerate(temp_c):
+        data = read_wrdata(directory / f"amplifier_{index}.dat")
+        require(data, "offset", "error")
+        offset, error = float(data["offset"][0]), float(data["error"][0])
+        if abs(offset) > 0.9 * OFFSET_CLAMP or abs(error) > 0.1 * OFFSET_CLAMP:
+            raise BenchError(f"the amplifier did not settle at the loop's gate voltage at {temp:g} C")
+        offsets.append(offset)
+    return np.array(offsets)
+
+
+def model_card(parameters):
+    return "\n+ ".join(f"{name}={value:.12g}" for name, value in parameters.items())
+
+
+def main():
+    directory = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    model_dir = ROOT / "model"
+
+    substitutions = {"HEADER": header, "NETLIST": netlist, "I_LOW": I_LOW, "I_HIGH": I_HIGH,
+                     "I_STEP": I_HIGH - I_LOW, "V_NODE": V_NODE, "V_R2": V_R2, "V_OUT": V_OUT, "V_LOW": V_LOW}
+    write_deck((model_dir / "blocks.sp").read_text(), directory / "blocks.sp", substitutions)
+    ngspice(directory / "blocks.sp", directory)
+    temp_c, parameters, quality = fit_blocks(read_wrdata(directory / "blocks.dat"))
+
+    write_deck((model_dir / "mirror.sp").read_text(), directory / "mirror.sp",
+               substitutions | {"RUNS": mirror_runs(temp_c, branch_current(temp_c, parameters))})
+    ngspice(directory / "mirror.sp", directory)
+    drive, copies, copy_spread = fit_mirror(directory, temp_c)
+    parameters |= copies
+    quality |= {f"{name}_spread": value for name, value in copy_spread.items()}
+
+    common_mode = parameters["tap_b"] * core_node_voltages(temp_c, parameters)[1]
+    write_deck((model_dir / "amplifier.sp").read_text(), directory / "amplifier.sp",
+               {"HEADER": header, "NETLIST": netlist, "RUNS": amplifier_runs(temp_c, drive, common_mode)})
+    ngspice(directory / "amplifier.sp", directory)
+    offsets = fit_amplifier(directory, temp_c)
+    parameters["vos"] = float(np.mean(offsets))
+    quality["vos_spread"] = float(np.ptp(offsets))
+
+    write_deck((model_dir / "behaviour.sp").read_text(), directory / "behaviour.sp",
+               {"HEADER": header, "PARAMETERS": model_card(parameters)})
+    (directory / "transistors.sp").write_text(tc_deck(header, netlist))
+    ngspice(directory / "behaviour.sp", directory)
+    ngspice(directory / "transistors.sp", directory)
+
+    behaviour = read_wrdata(directory / "behaviour.dat")
+    transistors = read_wrdata(directory / "tc.dat")
+    require(behaviour, "vref")
+    require(transistors, "vref")
+    if not (np.array_equal(temp_c, temperature_grid(behaviour))
+            and np.array_equal(temp_c, temperature_grid(transistors))):
+        raise BenchError("the model and the transistors ran on different temperature grids")
+    check_working_point(transistors["vref"], scale=temp_c)
+    vref_model, vref_transistors = behaviour["vref"], transistors["vref"]
+
+    # the simulator and the equations must agree, or the card did not reach the model
+    equations = reference_voltage(temp_c, parameters)
+    loaded = float(np.max(np.abs(equations - vref_model)))
+    if loaded > EQUATION_TOLERANCE:
+        raise BenchError(f"the simulated model is {loaded * 1e6:.3g} uV off its own equations")
+
+    table = np.column_stack([temp_c, vref_transistors, vref_model])
+    np.savetxt(directory / "model.dat", table, fmt="%.10g", header="temp vref_transistors vref_model",
+               comments="")
+    (directory / "parameters.json").write_text(json.dumps({"parameters": parameters, "quality": quality},
+                                                          indent=1) + "\n")
+
+    figures = {
+        "vref_err_mv": float(np.max(np.abs(vref_model - vref_transistors)) * 1e3),
+        "vref_v": float(np.interp(27.0, temp_c, vref_model)),
+        "vref_tc_ppm": box_tc_ppm(temp_c, vref_model),
+        "transistor_vref_tc_ppm": box_tc_ppm(temp_c, vref_transistors),
+        "equation_err_uv": loaded * 1e6,
+        "pnp_fit_rms_mv": max(quality["q1_rms_mv"], quality["q2_rms_mv"]),
+        "area_ratio": float(area_ratio(27.0, parameters)),
+        "amplifier_offset_uv": parameters["vos"] * 1e6,
+        "copy_vref": parameters["copy_vref"],
+        "copy_a": parameters["copy_a"],
+    }
+    print("\n".join(format_figures(figures)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, DataError, FitError) as error:
+        print(f"model/bench.py: {error}", file=sys.stderr)
+        sys.exit(1)

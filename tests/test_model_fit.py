@@ -1,0 +1,220 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.append(str(Path(__file__).resolve().parent.parent / "model"))
+
+import bench
+import fit
+from spicedata import DataError, read_wrdata
+
+TEMPERATURE = np.arange(-40.0, 126.0, 5.0)
+
+# a kit-like unit, none of the values at the fit's starting point
+PNP = {"is0": 7.3e-18, "eg": 1.162, "xti": 4.3, "nf": 1.0123}
+
+
+def ideal_parameters(**changes):
+    parameters = {
+        "is1": 1e-17, "eg1": 1.12, "xti1": 3.0, "nf1": 1.0,
+        "is2": 8e-17, "eg2": 1.12, "xti2": 3.0, "nf2": 1.0,
+        "r2": 25e3, "r2_tc1": 0.0, "r2_tc2": 0.0,
+        "rs_a": 250e3, "rs_a_tc1": 0.0, "rs_a_tc2": 0.0,
+        "rs_b": 250e3, "rs_b_tc1": 0.0, "rs_b_tc2": 0.0,
+        "rout": 100e3, "rout_tc1": 0.0, "rout_tc2": 0.0,
+        "vos": 0.0, "tap_a": 0.96, "tap_b": 0.96, "copy_a": 1.0, "copy_vref": 1.0,
+    }
+    parameters.update(changes)
+    return parameters
+
+
+def test_thermal_voltage_at_27_c():
+    assert fit.thermal_voltage(27.0) == pytest.approx(0.0258649, rel=1e-5)
+
+
+def test_pnp_fit_recovers_a_known_junction():
+    currents = [1.5e-6, 3e-6]
+    vbe = [fit.base_emitter_voltage(current, TEMPERATURE, PNP) for current in currents]
+    result = fit.fit_pnp(TEMPERATURE, currents, vbe)
+    assert result["eg"] == pytest.approx(PNP["eg"], abs=1e-5)
+    assert result["xti"] == pytest.approx(PNP["xti"], abs=1e-3)
+    assert result["nf"] == pytest.approx(PNP["nf"], rel=1e-6)
+    assert result["is0"] == pytest.approx(PNP["is0"], rel=1e-4)
+    assert result["rms_mv"] < 1e-6
+
+
+def test_pnp_fit_does_not_care_which_current_comes_first():
+    currents = [3e-6, 1.5e-6]
+    vbe = [fit.base_emitter_voltage(current, TEMPERATURE, PNP) for current in currents]
+    assert fit.fit_pnp(TEMPERATURE, currents, vbe)["eg"] == pytest.approx(PNP["eg"], abs=1e-5)
+
+
+def test_pnp_fit_rejects_a_garbled_curve():
+    currents = [1.5e-6, 3e-6]
+    vbe = [fit.base_emitter_voltage(current, TEMPERATURE, PNP) for current in currents]
+    vbe[1] = vbe[1].copy()
+    vbe[1][7] = np.nan
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.fit_pnp(TEMPERATURE, currents, vbe)
+
+
+def test_pnp_fit_rejects_swapped_currents():
+    # the higher current given the lower VBE is no junction
+    currents = [1.5e-6, 3e-6]
+    vbe = [fit.base_emitter_voltage(current, TEMPERATURE, PNP) for current in currents[::-1]]
+    with pytest.raises(fit.FitError, match="not a junction"):
+        fit.fit_pnp(TEMPERATURE, currents, vbe)
+
+
+def test_pnp_fit_needs_two_currents_and_a_full_grid():
+    vbe = fit.base_emitter_voltage(2e-6, TEMPERATURE, PNP)
+    with pytest.raises(fit.FitError, match="two currents"):
+        fit.fit_pnp(TEMPERATURE, [2e-6], [vbe])
+    with pytest.raises(fit.FitError, match="against"):
+        fit.fit_pnp(TEMPERATURE, [1e-6, 2e-6], [vbe, vbe[:-1]])
+    with pytest.raises(fit.FitError, match="temperatures"):
+        fit.fit_pnp(TEMPERATURE[:3], [1e-6, 2e-6], [vbe[:3], vbe[:3]])
+
+
+def test_resistor_fit_recovers_a_known_quadratic():
+    values = 24.75e3 * (1 + 4.9e-4 * (TEMPERATURE - 27) + 1.2e-6 * (TEMPERATURE - 27) ** 2)
+    result = fit.fit_resistor(TEMPERATURE, values)
+    assert result["r0"] == pytest.approx(24.75e3, rel=1e-12)
+    assert result["tc1"] == pytest.approx(4.9e-4, rel=1e-9)
+    assert result["tc2"] == pytest.approx(1.2e-6, rel=1e-9)
+
+
+def test_resistor_fit_rejects_a_negative_value():
+    values = np.full(TEMPERATURE.size, 1e3)
+    values[3] = -1e3
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.fit_resistor(TEMPERATURE, values)
+
+
+def test_ideal_pair_gives_vt_ln8_over_r2():
+    parameters = ideal_parameters()
+    iptat = fit.core_solution(TEMPERATURE, parameters)["iq2"]
+    expected = fit.thermal_voltage(TEMPERATURE) * math.log(8) / 25e3
+    # the +1 of the diode law leaves a few parts in 1e6 at 125 C
+    assert iptat == pytest.approx(expected, rel=1e-5)
+    assert fit.area_ratio(27.0, parameters) == pytest.approx(8.0, rel=1e-8)
+
+
+def test_reference_voltage_adds_the_ctat_share():
+    parameters = ideal_parameters()
+    solution = fit.core_solution(TEMPERATURE, parameters)
+    iptat = solution["iq2"]
+    vbe1 = fit.base_emitter_voltage(iptat, TEMPERATURE, fit.junctions(parameters)[0])
+    assert solution["iq1"] == pytest.approx(iptat, rel=1e-12)
+    expected = (iptat + vbe1 / 250e3) * 100e3
+    assert fit.reference_voltage(TEMPERATURE, parameters) == pytest.approx(expected, rel=1e-12)
+
+
+def test_amplifier_offset_lowers_vref():
+    # V(B) sits d = vos / tap under V(A): Q1 loses d / Rs to its string, and R2 loses d plus
+    # the fall of VBE1, so both the PTAT current and the second string's share drop
+    plain = fit.reference_voltage(27.0, ideal_parameters())
+    offset = fit.reference_voltage(27.0, ideal_parameters(vos=50e-6))
+    vt = fit.thermal_voltage(27.0)
+    current = vt * math.log(8) / 25e3
+    d = 50e-6 / 0.96
+    diq2 = -d * (1 + vt / (250e3 * current)) / 25e3
+    diq1 = diq2 - d / 250e3
+    dvb = vt * diq1 / current - d
+    shift = -(diq2 + dvb / 250e3) * 100e3
+    assert offset < plain
+    assert plain - offset == pytest.approx(shift, rel=2e-3)
+
+
+def test_seven_units_lower_the_ptat_current():
+    eight = fit.core_solution(27.0, ideal_parameters())["iq2"]
+    seven = fit.core_solution(27.0, ideal_parameters(is2=7e-17))["iq2"]
+    assert seven / eight == pytest.approx(math.log(7) / math.log(8), rel=1e-6)
+
+
+def test_stronger_first_branch_raises_vref():
+    # Q1 takes the extra current, VBE1 rises by VT ln(1.001) and R2 sees it through the loop
+    plain = fit.core_solution(27.0, ideal_parameters())
+    strong = fit.core_solution(27.0, ideal_parameters(copy_a=1.001))
+    vt = fit.thermal_voltage(27.0)
+    share = plain["branch"] / plain["iq1"]
+    expected = vt * math.log(1 + 0.001 * share) / 25e3
+    assert strong["iq2"] - plain["iq2"] == pytest.approx(expected, rel=0.02)
+
+
+def test_unequal_taps_act_like_an_offset():
+    # tap_b above tap_a by d lowers V(B) by V(A) d / tap_b, as an offset of V(A) d would
+    base = fit.core_solution(27.0, ideal_parameters())
+    taps = fit.core_solution(27.0, ideal_parameters(tap_b=0.96 * 1.0002))
+    offset = fit.core_solution(27.0, ideal_parameters(vos=0.96 * 0.0002 * float(base["va"])))
+    assert taps["iq2"] == pytest.approx(offset["iq2"], rel=1e-4)
+
+
+def test_box_tc_on_a_parabola():
+    vref = 0.5 + 1e-7 * (TEMPERATURE - 40) ** 2
+    expected = 7.225e-4 / (0.50024125 * 165) * 1e6
+    assert fit.box_tc_ppm(TEMPERATURE, vref) == pytest.approx(expected, rel=1e-9)
+
+
+PAIRED = ("i-sweep", "vbe1", "vbe2")
+
+
+def block_columns():
+    columns = {"i-sweep": np.tile([bench.I_LOW, bench.I_HIGH], TEMPERATURE.size)}
+    for unit, scale in (("1", 1.0), ("2", 8.0)):
+        pnp = dict(PNP, is0=PNP["is0"] * scale)
+        columns[f"vbe{unit}"] = np.column_stack([
+            fit.base_emitter_voltage(current, TEMPERATURE, pnp) for current in (bench.I_LOW, bench.I_HIGH)
+        ]).ravel()
+    for name, value in (("rs_a", 247.5e3), ("rs_b", 247.4e3), ("r2", 24.75e3), ("rout", 100e3)):
+        columns[name] = value * (1 + 4.9e-4 * (TEMPERATURE - 27))
+    columns["tap_a"] = np.full(TEMPERATURE.size, 47 / 49)
+    columns["tap_b"] = np.full(TEMPERATURE.size, 46 / 48)
+    # two currents at each temperature, the current the inner sweep
+    return {name: np.repeat(values, 2) if name not in PAIRED else values for name, values in columns.items()}
+
+
+def test_block_fit_reads_back_eight_units(write_wrdata):
+    data = read_wrdata(write_wrdata("blocks.dat", block_columns()))
+    temp_c, parameters, quality = bench.fit_blocks(data)
+    assert temp_c == pytest.approx(TEMPERATURE)
+    assert parameters["is2"] / parameters["is1"] == pytest.approx(8.0, rel=1e-4)
+    assert parameters["r2"] == pytest.approx(24.75e3, rel=1e-9)
+    assert parameters["rs_a"] == pytest.approx(247.5e3, rel=1e-9)
+    assert parameters["rs_b"] == pytest.approx(247.4e3, rel=1e-9)
+    assert parameters["tap_a"] == pytest.approx(47 / 49)
+    assert parameters["tap_b"] == pytest.approx(46 / 48)
+    assert quality["q2_rms_mv"] < 1e-6
+
+
+def test_block_fit_fails_on_a_missing_vector(write_wrdata):
+    columns = block_columns()
+    del columns["r2"]
+    data = read_wrdata(write_wrdata("blocks.dat", columns))
+    with pytest.raises(DataError, match="r2"):
+        bench.fit_blocks(data)
+
+
+def test_block_fit_fails_on_a_short_sweep(write_wrdata):
+    columns = {name: values[:-4] for name, values in block_columns().items()}
+    data = read_wrdata(write_wrdata("blocks.dat", columns))
+    with pytest.raises(bench.BenchError, match="two currents"):
+        bench.fit_blocks(data)
+
+
+def test_garbled_block_file_fails(cases):
+    with pytest.raises(DataError):
+        read_wrdata(cases / "garbled.dat")
+
+
+def test_bench_refuses_to_run_outside_signoff(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    completed = subprocess.run([sys.executable, str(Path(bench.__file__))], cwd=tmp_path, env=environment,
+                               capture_output=True, text=True, timeout=30)
+    assert completed.returncode != 0
+    assert "SIGNOFF_DIR" in completed.stderr
