@@ -14,7 +14,7 @@ JOBS ?= 8
 # the signoff corner that carries each process, with its resistor and capacitor skew
 corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,$(CORNER)))
 
-.PHONY: all netlist layout drc lvs pex png sim mc crossings test signoff clean
+.PHONY: all netlist layout drc lvs pex png datasheet sim mc crossings test signoff clean
 
 all: netlist layout
 
@@ -45,6 +45,10 @@ pex: layout netlist
 
 png: layout
 	$(PYTHON_EXE) layout/draw_png.py build/layout/tacref_core.gds doc/tacref_core.png
+
+# reads the last signoff runs of the three configurations and starts none
+datasheet: doc/tacref_core.png
+	python3 doc/datasheet.py
 
 sim: netlist layout
 	signoff sim $(CONFIG) tc psrr --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) -j $(JOBS) --out build/sim/dc
