@@ -66,8 +66,19 @@ pex: layout netlist
 png: layout
 	$(PYTHON_EXE) layout/draw_png.py build/layout/tacref_core.gds doc/tacref_core.png
 
-# reads the last signoff runs of the three configurations and starts none
-datasheet: doc/tacref_core.png
+# reads the last signoff run of each configuration, and runs one only where none is there yet
+REPORTS := build/signoff/tacref/report.json build/signoff/pex/report.json build/signoff/core/report.json
+
+build/signoff/tacref/report.json: | netlist layout $(OSDI)
+	signoff run $(CONFIG)
+
+build/signoff/pex/report.json: | netlist layout
+	signoff run $(PEX_CONFIG)
+
+build/signoff/core/report.json: | netlist layout
+	signoff run $(CORE_CONFIG)
+
+datasheet: doc/tacref_core.png $(REPORTS)
 	python3 doc/datasheet.py
 
 sim: netlist layout $(OSDI)
@@ -86,7 +97,7 @@ mc: netlist layout $(OSDI)
 CROSSINGS := ff_low_supply,ss_res_low,ff_res_high
 crossings: netlist layout $(OSDI)
 	status=0; \
-	signoff sim crossings/crossings.toml tc copy psrr startup func loop_core loop_repl --schematic \
+	signoff sim crossings/crossings.toml tc copy psrr startup func loop_core loop_repl model --schematic \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners || status=1; \
 	signoff sim $(CONFIG) startup --schematic --samples 40 --at ramp=1m \
 	  -j $(JOBS) --out build/crossings/ramp_1ms_cold || status=1; \

@@ -443,6 +443,55 @@ patch now swaps the two gate drops in `layout/tacref_core.tcl` as well, and its 
 `make netlist layout`. The faulted copy_err_5u then reads 99.57 to 100% over the three corners,
 from `signoff run --only faults` on a scratch copy of the configuration.
 
+## Model fitted from block runs
+
+`model/tacref.va` is fitted by the model bench from five block runs at the run's corner: the pnp pair
+of tacref_core at two currents, the resistor strings of tacref_rnet and tacref_rout, the core mirror
+with tacref_bias at the fitted branch current, and tacref_ota at the loop's gate voltage. Four faults
+were met on the way to the present fit.
+
+| build | VREF error (mV) tt / slow_cold / fast_hot | model TC (ppm/C) at tt | cause of the error left |
+|---|---|---|---|
+| one junction, constant area ratio, no offset | 0.48 / 0.45 / 0.57 | 29.7 | dVBE of the pair moves with current |
+| Q2 fitted as its own junction | 0.18 / 0.18 / 0.46 | 21.4 | OTA1 offset, leakage into Q1 at hot |
+| with OTA1's offset and the mirror copies | 0.11 / 0.16 / 0.08 | 22.4 | |
+| with both strings and the branch ratio | 0.08 / 0.12 / 0.05 | 22.4 | |
+
+The transistors read 22.5, 22.9 and 21.9 ppm/C at the three corners in the same runs, all from
+`signoff sim signoff/tacref.toml model` with the core extracted with capacitance.
+
+- A single area ratio left a slope of 4.5 uV/C in the error. Q1 and the eight units of Q2 run at
+  current densities eight times apart, and the kit's recombination current gives them ideality
+  factors of 1.016 and 1.012, so dVBE is not VT ln(8) times a constant. Q2 now has its own
+  saturation current, bandgap and ideality, and the model solves the pair at its working current.
+- The pnp run held the idle mirror at VSG = 0, which leaks about 9 nA into Q1 at 125 C at fast_hot
+  and raised VBE1 by 0.19 mV there. The block run now holds G and VCP 0.3 V over VDD, which leaves
+  2 uV.
+- Sweeping G over the mirror, or the differential input of OTA1, made ngspice fall back to gmin
+  stepping at every point, and one corner ran past 10 minutes. The bench now closes a loop with a
+  behavioural source around the block (G set by the second branch's current, TA by the amplifier's
+  output against G) and takes one operating point a temperature. The sources sit in the fit's own
+  decks and never between the IP's blocks.
+- The first mirror run held node A with a voltage source, but Q1 sits on node A inside the core, so
+  the source read the mirror current less Q1's. The second branch is now the reference, and the
+  first branch's ratio to it is read on another core with both drains held at 0.15 V, where Q1 is
+  off.
+- OTA1 holds V(TA) 49 uV above V(TB) at tt (55 uV at slow_cold), which lowers VREF by 0.2 mV. The
+  amplifier run measures it at the gate voltage that the mirror run found for the fitted current.
+- Under mismatch a sample's OTA1 offset can pass 2 mV, where the bench's offset source first
+  clamped. Its reach is now 20 mV.
+
+Each block of a mismatch sample is fitted from its own instance, so a sample of the model does not
+share its draws with the transistor run of the same seed. model_vref is therefore judged at the
+three corners without mismatch, as the specification states it, and the model's mismatch samples
+serve only the trim study below.
+
+The planted fault `tests/faults/q2_unit_unconnected.patch` leaves one of Q2's eight units without
+its emitter via in the layout (and its emitter label in the schematic). The fitted area ratio falls
+to 6.95, VREF to 0.488 V and the model's TC to 100.9 to 101.9 ppm/C, so the own row model_tc (at most
+60 ppm/C) fails at every corner (`signoff run signoff/tacref.toml --only faults`). The model still
+follows the faulted transistors within 0.17 mV.
+
 ## Measurement traps
 
 - The start-up record took its final value at the EN falling crossing, after EN had already begun
