@@ -26,7 +26,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
        the branch current, with a twentieth more while injecting as hysteresis.
      - startup bench (release_share at -40 and 125 C), mc_start_hold with 40 samples; 200 seeds
        and a 1 ms ramp outside CI
-     - release share at least 0.80; worst sample 2.08% against 4%; 200 seeds at slow_cold and at
+     - release share at least 0.80; worst sample 2.11% against 4%; 200 seeds at slow_cold and at
        ss with 125 C all within 2.62% (schematic); on a 1 ms ramp every one of 240 seeds holds, and
        the release share of 0.42 to 0.49 at 125 C is a listed case in ``signoff/pending``
    * - R2
@@ -83,7 +83,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
      - minor
      - OTA1's pair is sized after k, 400/4 for offset.
      - mc_start_hold
-     - met, worst sample 2.08%
+     - met, worst sample 2.11%
    * - R10
      - Loop gain alone bounds the DC supply shift to about 8 mV.
      - minor
@@ -117,8 +117,8 @@ its netlists, benches and waveforms and by short runs outside the configuration'
      - startup bench (release_margin row at both temperature ends, at least 16 mV);
        mc_start_hold_fast and mc_start_hold_typ with 40 samples at -40 C; 200 seeds at ff and
        -40 C outside CI (``make mc``)
-     - least margin 35.1 mV; worst samples 1.57% and 1.82%; 200 seeds at ff, 1.95 V and -40 C all
-       within 1.97% with a least margin of 33.8 mV (schematic)
+     - least margin 35.1 mV; worst samples 1.59% and 1.84%; 200 seeds at ff, 1.95 V and -40 C all
+       within 1.97% with a least margin of 33.6 mV (schematic)
    * - B2
      - The VREF spread from mismatch is 7.0 mV sigma at slow_cold against the 4.2 mV budget, and
        1 of 200 seeds lies 4.29% off.
@@ -127,7 +127,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
        a contribution table in the design notes.
      - vref_sigma row (40 samples at slow_cold, at most 4.2 mV); 200 seeds at slow_cold, at ss
        with 125 C and at ff with -40 C outside CI (``make mc``)
-     - 3.52 mV (4.07 mV on the schematic); 200 seeds within 2.62%, 2.26% and 1.97% (schematic)
+     - 3.53 mV (4.07 mV on the schematic); 200 seeds within 2.62%, 2.26% and 1.97% (schematic)
    * - B3
      - At ff, 1.5 V and 125 C in the 20 uA range MC4 leaves saturation above IOUT = 0.8 V,
        because Vfix grows to 0.44 V.
@@ -140,13 +140,18 @@ its netlists, benches and waveforms and by short runs outside the configuration'
      - The 1 MHz supply rejection is 28.0 dB at slow_cold, with its minimum at 1.1 MHz at every
        corner.
      - stretch
-     - Not cured yet. The larger mirror lowered it further.
-     - psrr_1mhz (stretch, printed by every run)
-     - 24.6 dB at slow_cold, missed, listed in ``signoff/pending``
+     - Above the core loop's crossover (61 to 138 kHz) G follows VDD only through the divider of
+       its 36 pF of gate to VDD against about 0.46 pF to VSS, most of it OTA1's output, so the
+       mirror's VSG error reaches VREF. OTA1's pair is sized for offset and the mirror for
+       matching, so a 35 x 35 um MIM capacitor (2.47 pF) across Rout filters VREF instead.
+     - psrr_1mhz (stretch, printed by every run); psrr deck with G or VCP tied to VDD; startup_time
+     - 31.8 dB at slow_cold, 34.5 dB at tt and 35.8 dB at fast_hot, met; startup_time 19.56 us
+       against 20 us
    * - B5
      - At power-up and at an EN restart VREF peaks near 1 V and IOUT near 2.7 times nominal for
        under 1 us.
      - minor
      - The peaks are printed. The injector is not weakened, since the start-up time row is thin.
      - startup bench (vref_peak_v, iout_peak_ua)
-     - VREF up to 1.06 V and IOUT up to 12.8 uA in the 5 uA range at the three corners
+     - VREF up to 0.97 V (1.06 V before VREF was filtered, see B4) and IOUT up to 12.8 uA in the
+       5 uA range at the three corners

@@ -1,11 +1,11 @@
 # tacref
 
-tacref is the bias reference hard IP of a SKY130 sub-GHz radio. A Banba current-mode bandgap
-sets one branch current of 5 uA, and cascoded pfet_01v8_lvt mirrors copy it into a voltage output
-resistor (VREF = 0.500 V) and into a sourced reference current of 5 or 20 uA, selected by the
-RANGE pin. A second amplifier forces the output mirror's drain to track the core mirror's drain, so
-IOUT holds its ratio while the receiving bias node swings from 0.2 to 0.9 V. The IP runs from 1.5 to
-1.95 V and from -40 to 125 C, untrimmed, and has no logic.
+tacref is the bias reference hard IP of a SKY130 sub-GHz radio. A Banba current-mode bandgap sets
+one branch current of 5 uA, and cascoded pfet_01v8_lvt mirrors copy it into a voltage output
+resistor (VREF = 0.500 V, filtered by a MIM capacitor) and into a sourced reference current of 5 or
+20 uA, selected by the RANGE pin. A second amplifier forces the output mirror's drain to track the
+core mirror's drain, so IOUT holds its ratio while the receiving bias node swings from 0.2 to 0.9 V.
+The IP runs from 1.5 to 1.95 V and from -40 to 125 C, untrimmed, and has no logic.
 
 ```
 VDD ─┬────────────┬────────────┬─────────────┬──────────────────┐
@@ -47,24 +47,24 @@ listed as a tool finding in `signoff/pending`.
 | vref_tc | at most 60 ppm/C | 22.9 ppm/C | slow_cold |
 | copy_err_5u | at most 0.5% | 0.0041% | fast_hot |
 | copy_err_20u | at most 0.5% | 0.082% | fast_hot |
-| mc_start_hold (40 samples) | at most 4% | 2.08% | slow_cold, sample 21 |
+| mc_start_hold (40 samples) | at most 4% | 2.11% | slow_cold, sample 21 |
 | psrr_dc | at least 50 dB | 81.8 dB | fast_hot |
-| startup_time | at most 20 us | 19.2 us | slow_cold, 125 C |
+| startup_time | at most 20 us | 19.6 us | slow_cold, 125 C |
 | startup_release | at most 1 nA | 0.0028 nA | fast_hot, 125 C |
 | supply_current | at most 100 uA | 47.0 uA | tt, 20 uA range |
 | func_vref_typ | 0.495 to 0.505 V | 0.5033 V | tt |
 | func_iout_typ | 0.98 to 1.02 | 0.996 to 0.999 | tt |
 | func_vref | 0.48 to 0.52 V | 0.5011 to 0.5033 V | all corners |
 | func_iout | 0.8 to 1.2 | 0.905 to 1.092 | all corners |
-| startup_enable | at most 20 us | 11.8 us | slow_cold, 125 C |
+| startup_enable | at most 20 us | 12.2 us | slow_cold, 125 C |
 | pm_core | at least 45 deg | 59.1 deg | slow_cold |
 | pm_repl | at least 45 deg | 51.2 deg | fast_hot, 5 uA range |
 | model_vref | at most 2 mV | not built | |
 | vref_tc_typ (stretch) | at most 30 ppm/C | 22.5 ppm/C | tt |
-| psrr_1mhz (stretch) | at least 30 dB | 24.6 dB, missed | slow_cold |
+| psrr_1mhz (stretch) | at least 30 dB | 31.8 dB | slow_cold |
 
 The project's own rows in the same run are all met. The closest to their limits are vref_sigma
-(3.52 mV against 4.2 mV over 40 samples at slow_cold), copy_saturation (0.066 V against 0 at
+(3.53 mV against 4.2 mV over 40 samples at slow_cold), copy_saturation (0.066 V against 0 at
 fast_hot) and range_settle (2.0 us against 5 us at fast_hot). Node A stands at least 35.1 mV above
 the start-up's replica once released (release_margin, at least 16 mV).
 
@@ -86,8 +86,9 @@ range, core extracted with wire resistance) on a bench that biases the core by i
 is SIGNOFF PASS.
 
 The verdict of `signoff/tacref.toml` is SIGNOFF OPEN: the model row and the parts that are not built
-yet stand in `signoff/pending`, which CI prints. The stretch row psrr_1mhz gates nothing and is
-missed at slow_cold.
+yet stand in `signoff/pending`, which CI prints. Both stretch rows are met. A 35 x 35 um MIM
+capacitor across Rout holds psrr_1mhz at 31.8 dB at slow_cold, 34.5 dB at tt and 35.8 dB at
+fast_hot. It costs the start-up 0.4 us, and the design notes give the supply path that it filters.
 
 Outside CI, `make mc SEEDS=200` and `make crossings` run on the schematic netlists. Every one of
 200 seeds starts and holds VREF within 4% at slow_cold (worst 2.62%), at ss with 125 C (2.26%) and at
@@ -133,7 +134,7 @@ whole sign-off.
 
 | folder | contents |
 |---|---|
-| `xschem/` | the six leaf schematics; `resistor_strings.py` types out the two resistor cells |
+| `xschem/` | the six leaf schematics; `resistor_strings.py` types out the two resistor cells and the VREF capacitor |
 | `spice/` | the top level `tacref` |
 | `layout/` | the Magic script that draws tacref_core, and the KLayout script for its picture |
 | `benches/` | ngspice testbenches: tc, copy, psrr, startup, func, loop_core, loop_repl, core_copy |

@@ -272,9 +272,10 @@ holds VREF within 4%.
 The high supply at 125 C was run with 40 seeds (`--schematic --at temp=125 --at vdd=1.95`). At
 fast_hot the worst vref_dev_pct is 1.37% and the least margin 45.7 mV, and at tt 1.55% and 46.9 mV.
 
-At ss and 125 C the start-up takes up to 19.4 us against the 20 us of startup_time. The time is set
-by OTA1's 2 uA tail slewing G, which now carries about 65 pF of mirror gate. A larger tail was
-tried with the resizing and cost the core loop its phase margin (see the spread entry above).
+At ss and 125 C the start-up takes up to 19.4 us against the 20 us of startup_time (19.74 us since
+VREF is filtered, see the entry on supply rejection at 1 MHz). The time is set by OTA1's 2 uA tail
+slewing G, which now carries about 65 pF of mirror gate. A larger tail was tried with the resizing
+and cost the core loop its phase margin (see the spread entry above).
 
 ## Crossings
 
@@ -309,7 +310,8 @@ Two figures miss a row there.
   resistor 1.3% longer and would leave IOUT at 0.983 of nominal at tt against the 0.98 of
   func_iout_typ, so the case is listed in `signoff/pending` instead. The production trim of a later
   release takes the sheet resistance out.
-- The stretch row psrr_1mhz reads 26.0 dB at ss with low resistance, as at slow_cold.
+- The stretch row psrr_1mhz read 26.0 dB at ss with low resistance, as at slow_cold, before VREF
+  was filtered (see the entry on supply rejection at 1 MHz).
 
 The first build was run at the same crossings before the resizing. At ff, 1.95 V, 125 C with high
 resistance it failed to start at -40 C (VREF wandered from 0.50 to 0.72 V with the injector firing)
@@ -459,13 +461,146 @@ from `signoff run --only faults` on a scratch copy of the configuration.
 
 ## Known behaviour kept
 
-At power-up VREF overshoots for about 1 us, to as much as 1.06 V at the three corners and 1.31 V
-at ff with high resistance and -40 C, and IOUT in the 5 uA range to 12.8 uA. The injector is
-released only when the branch current is near or past its final value (release share 0.70 to 2.14
-over the 10 us ramps at the corners and crossings, core extracted at the corners). The startup bench prints both peaks (vref_peak_v,
-iout_peak_ua) from the supply ramp and from the EN restart. A receiving node that cannot take that
-must be held until VREF settles. The start-up port list has no NB, because the comparator runs from
-its own always-on bias and needs nothing from the core before it starts.
+At power-up VREF overshoots for about 1 us, to as much as 1.06 V at the three corners (0.97 V since
+VREF is filtered) and 1.31 V at ff with high resistance and -40 C, and IOUT in the 5 uA range to
+12.8 uA. The injector is released only when the branch current is near or past its final value
+(release share 0.70 to 2.14 over the 10 us ramps at the corners and crossings, core extracted at the
+corners). The startup bench prints both peaks (vref_peak_v, iout_peak_ua) from the supply ramp and
+from the EN restart. A receiving node that cannot take that must be held until VREF settles. The
+start-up port list has no NB, because the comparator runs from its own always-on bias and needs
+nothing from the core before it starts.
 
-The worst mismatch sample of mc_start_hold is 2.08% against the 4% row, at slow_cold (sample 21,
-core extracted with capacitance), and 1.93% on the schematic (sample 26).
+The worst mismatch sample of mc_start_hold is 2.11% against the 4% row, at slow_cold (sample 21,
+core extracted with capacitance, VREF filtered), and was 1.93% on the schematic before the core was
+drawn (sample 26).
+
+## Supply rejection at 1 MHz
+
+The stretch row psrr_1mhz read 24.6 dB at slow_cold, 28.3 dB at tt and 30.6 dB at fast_hot
+(`signoff sim signoff/tacref.toml psrr`, core extracted with capacitance). The rejection is worst
+at 0.40 to 0.50 MHz over the three corners (22.7, 27.0 and 29.6 dB), not at 1.1 MHz.
+
+### Path from VDD to VREF
+
+The supply reaches VREF through the VSG of MP3. The core loop crosses over at 138 kHz at
+slow_cold, 94 kHz at tt and 61 kHz at fast_hot (loop_core, ugf_hz). Above that frequency G is no
+longer held by the loop and follows VDD only as a capacitive divider. In small signal G carries
+about 36 pF to VDD (the 28 mirror fingers give 31 pF of gate capacitance at the working point and
+MB1 2.2 pF) and the equivalent of 0.46 pF to VSS, so VDD - G is 1.3% of the supply ripple
+(-37.8 dB) from 0.3 to 30 MHz. MP3 turns that into drain current, which the 100 kohm string
+and the 1 pF bench load turn into VREF.
+
+The path was found on the psrr deck that `signoff sim signoff/tacref.toml psrr --corner
+slow_cold` writes, run again by hand with the AC response of G, VCP, D3, NB, TA and TB saved
+and one element added at a time. A 1 F capacitor ties a node to VDD or VSS for AC only, and a 1 MH
+inductor in series parts a connection for AC only. These elements are analysis probes and are not
+part of the design.
+
+| change to the slow_cold psrr deck | rejection at 1 MHz | (VDD - G) / VDD at 1 MHz |
+|---|---|---|
+| none | 24.6 dB | -37.8 dB |
+| G tied to VDD | 40.6 dB | tied |
+| VCP tied to VDD | 25.6 dB | -38.2 dB |
+| G and VCP tied to VDD | 50.7 dB | tied |
+| TA and TB tied to VSS, loop broken at OTA1's inputs | 25.5 dB | -38.7 dB |
+| OTA1's output parted from G by 1 MH | 33.3 dB | -46.7 dB |
+| 70 fF taken off G (the wire estimate and the extracted wire to VSS) | 25.9 dB | -39.2 dB |
+| 1 pF from G to VSS | 14.9 dB | -28.0 dB |
+| 10 pF from G to VDD | 26.7 dB | -40.1 dB |
+
+Tying G to VDD gains 16 dB and tying VCP gains 1 dB, so the cascode bias and the mirror drains are a
+minor path. The last two rows give G's capacitance to VDD (36 pF) and its equivalent to VSS
+(0.46 pF). Breaking the loop at OTA1's inputs moves G by under 1 dB, so the loop gain plays almost no
+part at 1 MHz. Parting OTA1's output from G removes most of the error, so the largest share of G's
+admittance to VSS is OTA1's output node, the drain of the 400/4 pair device M2, which carries 112 fF
+of junction alone at slow_cold. The same ties at tt and fast_hot give 41.9 and 41.3 dB with G tied
+and 29.3 and 32.1 dB with VCP tied. The path is therefore the same at every corner.
+
+None of this can be cured inside tacref_core, which is drawn and was left unchanged. The admittance
+on G belongs to OTA1, whose pair is sized for offset, and to the gate area of the mirror, which is
+sized for matching.
+
+### Attempts
+
+1. More capacitance from G to VDD. Ideal capacitors of 10, 30 and 40 pF from G to VDD in the
+   slow_cold deck give 26.7, 29.7 and 30.8 dB. Reaching the row this way roughly doubles the
+   capacitance on G, which OTA1 slews from its 2 uA tail at power-up, against a start-up time row
+   with 0.8 us left. It was not adopted, and no start-up run was made with it. An earlier 1.8 pF
+   from G to VDD gave 1.4 dB (see the entry on supply rejection at 1.5 V).
+2. OTA1's pair at 200/8 in place of 400/4, which keeps the gate area and halves the drain width on
+   G. The slow_cold deck reads 27.3 dB (2.7 dB more), which alone cannot reach the row. The longer
+   pair would also run nearer moderate inversion, with a larger VGS that eats the tail headroom
+   guarded by the ota1_headroom row. The other rows were not run with it, and it was not adopted.
+3. A filter on VREF. VREF is the drain current of the MC3 cascode into the 100 kohm string, so a
+   capacitor across the string adds a pole without a series element, leaves the core loop alone
+   and acts on the G and VCP paths together. Ideal capacitors of 1, 2, 3, 4, 6 and 8 pF from VREF
+   to VSS in the slow_cold deck give 27.6, 30.2, 32.3, 34.0, 36.7 and 38.8 dB. The cost is a lag
+   in VREF's settling. On the start-up deck at slow_cold and 125 C (from `signoff sim
+   signoff/tacref.toml startup --corner slow_cold`, run by hand), which sets startup_time, 2, 3
+   and 4 pF raise t_start_us from 19.16 to 19.44, 19.59 and 19.74 us. The kit's
+   sky130_fd_pr__cap_mim_m3_1 was then tried in the same decks at the three corners.
+
+| MIM capacitor (W = L) | nominal value | slow_cold | tt | fast_hot | t_start_us, slow_cold and 125 C |
+|---|---|---|---|---|---|
+| 32 um | 2.07 pF | 30.9 dB | 33.6 dB | 35.0 dB | not run |
+| 35 um | 2.47 pF | 31.8 dB | 34.5 dB | 35.8 dB | 19.56 us |
+| 38.7 um | 3.02 pF | 33.0 dB | 35.6 dB | 36.8 dB | 19.65 us |
+
+The 35 x 35 um capacitor (CF in tacref_rout) is kept, which holds 1.8 dB over the row at
+slow_cold and leaves 0.44 us of the start-up time row. Its value is 2.47 pF nominal, 2.77 pF with
+cap high and 2.19 pF with cap low. With the 1 pF bench load it puts VREF's pole at 0.46 MHz at tt.
+The top plate is on VREF and the metal 3 bottom plate on VSS. `xschem/resistor_strings.py` types
+it out with the string.
+
+### Result
+
+`signoff run signoff/tacref.toml -j 2` with the capacitor (core extracted with capacitance) reads
+psrr_1mhz 31.8 dB at slow_cold, 34.5 dB at tt and 35.8 dB at fast_hot, so the row is met at every
+corner. Its verdict is SIGNOFF OPEN with model_vref alone failing, and the planted fault is
+caught. Between 0.3 and 0.5 MHz the rejection is still under 30 dB (25.1 dB at 316 kHz at
+slow_cold, 28.9 dB at tt), which the row, stated at 1 MHz, does not judge. The table compares the
+rows that moved with the same run on the previous tacref_rout, without the capacitor.
+
+| row | limit | without CF | with CF | where |
+|---|---|---|---|---|
+| psrr_1mhz (stretch) | at least 30 dB | 24.63 dB | 31.83 dB | slow_cold |
+| startup_time | at most 20 us | 19.16 us | 19.56 us | slow_cold, 125 C |
+| startup_enable | at most 20 us | 11.81 us | 12.22 us | slow_cold, 125 C |
+| mc_start_hold | at most 4% | 2.082% | 2.106% | slow_cold, sample 21 |
+| mc_start_hold_fast | at most 4% | 1.565% | 1.591% | fast_hot, -40 C, sample 21 |
+| mc_start_hold_typ | at most 4% | 1.819% | 1.843% | tt, -40 C, sample 21 |
+| vref_sigma | at most 4.2 mV | 3.523 mV | 3.527 mV | slow_cold |
+| func_vref_typ | 0.495 to 0.505 V | 0.50327 V | 0.50326 V | tt |
+
+Of the rows not in the table, supply_current, func_iout_typ, func_iout, pm_core, pm_repl,
+release_share and range_settle moved in the fourth to sixth significant digit, and the others read
+the same figure. The mismatch rows moved because the capacitor draws its own mismatch, which shifts
+the draws of the leaves netlisted after it. The slow_cold start-up deck of sample 21 reads 2.08229%
+without CF and 2.08238% with an ideal 2.77 pF capacitor on VREF, so the filter itself moves that
+row by 0.0001%.
+
+The start-up bench at the supply ends, with the capacitor and the core extracted, holds the
+start-up rows. `signoff sim signoff/tacref.toml startup --corner slow_cold --at vdd=1.95` gives
+t_start_us 15.16 and 16.86 us at -40 and 125 C and a worst sample of 2.11%, and `--corner
+fast_hot --at vdd=1.5` gives 15.70 and 15.41 us and a worst sample of 1.59%.
+
+The three start-up cases of `make mc SEEDS=200` were run again with the capacitor (the same
+`signoff sim` commands at -j 2, schematic netlists). Every seed starts and holds VREF within 4%,
+and the worst seeds read as before. The start-up time grows by 0.2 to 0.4 us, and at ss and 125 C
+the slowest seed takes 19.74 us against the 20 us of startup_time, which judges nominal devices
+only. The VREF spread case of `make mc` was not run again.
+
+| case | worst vref_dev_pct | least release_margin_mv | t_start_us over the seeds |
+|---|---|---|---|
+| slow_cold (ss, 1.5 V, -40 C) | 2.62 (seed 68) | 35.0 | 18.07 to 18.45 |
+| ss, 1.5 V, 125 C | 2.26 (seed 68) | 79.0 | 19.29 to 19.74 |
+| ff, 1.95 V, -40 C | 1.97 (seed 68) | 33.6 | 13.39 to 13.57 |
+
+The capacitor lowers the start-up peaks of VREF. Without mismatch the largest peak at the three
+corners is now 0.97 V (fast_hot, -40 C, `signoff sim signoff/tacref.toml startup --corner
+tt,slow_cold,fast_hot --samples 0`, core extracted), against 1.06 V before.
+
+Of the crossings only the psrr bench was run again (`signoff sim crossings/crossings.toml psrr
+--schematic`). It reads 36.0 dB at ff, 1.5 V and 125 C with low resistance, 30.7 dB at ss with low
+resistance and 39.8 dB at ff with high resistance. Low resistance shortens the filter's time
+constant, so ss with low resistance is the closest case, 0.7 dB over the row.
