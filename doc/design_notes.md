@@ -280,7 +280,8 @@ and cost the core loop its phase margin (see the spread entry above).
 ## Crossings
 
 The shortest benches were run once outside CI where the specification's ranges cross the corners
-(`make crossings`, schematic netlists, nominal devices). The corners are defined in
+(`make crossings`, schematic netlists, nominal devices). The table is from the last run of its
+corner part, with the VREF filter in place and the model bench added. The corners are defined in
 `crossings/crossings.toml` on top of the sign-off configuration. The start-up bench runs at -40
 and 125 C at each of them.
 
@@ -292,17 +293,18 @@ and 125 C at each of them.
 | ota2_margin_v (least) | 0.050 | 0.094 | 0.090 |
 | vfix_v | 0.326 | 0.264 | 0.334 |
 | dc_db | 81.8 | 96.6 | 82.3 |
-| ac_1mhz_db | 30.9 | 26.0 | 32.2 |
-| t_start_us, -40 and 125 C | 15.5, 14.9 | 17.4, 17.1 | 14.1, 15.4 |
-| t_enable_us, -40 and 125 C | 7.2, 6.2 | 8.7, 9.1 | 6.8, 8.8 |
+| ac_1mhz_db | 36.0 | 30.7 | 39.8 |
+| t_start_us, -40 and 125 C | 15.7, 15.1 | 17.6, 17.3 | 14.5, 15.9 |
+| t_enable_us, -40 and 125 C | 7.4, 6.5 | 8.9, 9.3 | 7.1, 9.2 |
 | release_margin_mv, -40 and 125 C | 35.2, 74.5 | 37.0, 81.3 | 34.6, 39.5 |
-| release_share, -40 and 125 C | 1.40, 0.74 | 1.34, 0.70 | 2.14, 1.04 |
+| release_share, -40 and 125 C | 1.39, 0.74 | 1.34, 0.70 | 2.13, 1.04 |
 | vref_v (func) | 0.5011 | 0.5017 | 0.5013 |
 | iout_rel, 5 and 20 uA | 1.091, 1.088 | 1.207, 1.206 | 0.818, 0.817 |
 | pm_deg, core loop | 72.5 | 61.7 | 71.6 |
-| pm_deg, replication loop | 61.6 | 77.6 | 73.5 |
+| pm_deg, replication loop | 62.2 | 78.3 | 73.9 |
+| vref_err_mv, model | 0.063 | 0.057 | 0.104 |
 
-Two figures miss a row there.
+One figure misses a row there, and a second did before VREF was filtered.
 
 - IOUT at ss with low resistance is 1.207 of nominal against the 0.8 to 1.2 of func_iout. The
   current follows the sheet resistance of res_high_po untrimmed, and the spread from 0.817 (ff,
@@ -311,7 +313,7 @@ Two figures miss a row there.
   func_iout_typ, so the case is listed in `signoff/pending` instead. The production trim of a later
   release takes the sheet resistance out.
 - The stretch row psrr_1mhz read 26.0 dB at ss with low resistance, as at slow_cold, before VREF
-  was filtered (see the entry on supply rejection at 1 MHz).
+  was filtered (see the entry on supply rejection at 1 MHz). It now reads 30.7 dB there.
 
 The first build was run at the same crossings before the resizing. At ff, 1.95 V, 125 C with high
 resistance it failed to start at -40 C (VREF wandered from 0.50 to 0.72 V with the injector firing)
@@ -319,7 +321,8 @@ and read 445 ppm/C, and MC4 left saturation at ff, 1.5 V and 125 C (-0.133 V). B
 the start-up and cascode entries above.
 
 A 1 ms supply ramp (`--at ramp=1m`) was run at the three corners with 40 seeds at both temperature
-ends, 240 seeds in all. Every seed starts and holds VREF within 1.93%. At 125 C the injector lets go
+ends, 240 seeds in all. These runs were made before VREF was filtered and were not run again with
+the filter. Every seed starts and holds VREF within 1.93%. At 125 C the injector lets go
 while the supply is still rising, at about 0.68 V (fast_hot, nominal), with node A 16.9 mV above the
 replica and the branch at 0.42 to 0.49 of its final current over the seeds, which is under the 0.5
 of the release_share row. That row states the 10 us ramp, and the core then runs up to its working
@@ -444,84 +447,6 @@ the changed schematic, and ngspice stopped on a singular D4 at every corner, whi
 patch now swaps the two gate drops in `layout/tacref_core.tcl` as well, and its build is
 `make netlist layout`. The faulted copy_err_5u then reads 99.57 to 100% over the three corners,
 from `signoff run --only faults` on a scratch copy of the configuration.
-
-## Model fitted from block runs
-
-`model/tacref.va` is fitted by the model bench from five block runs at the run's corner: the pnp pair
-of tacref_core at two currents, the resistor strings of tacref_rnet and tacref_rout, the core mirror
-with tacref_bias at the fitted branch current, and tacref_ota at the loop's gate voltage. Four faults
-were met on the way to the present fit.
-
-| build | VREF error (mV) tt / slow_cold / fast_hot | model TC (ppm/C) at tt | cause of the error left |
-|---|---|---|---|
-| one junction, constant area ratio, no offset | 0.48 / 0.45 / 0.57 | 29.7 | dVBE of the pair moves with current |
-| Q2 fitted as its own junction | 0.18 / 0.18 / 0.46 | 21.4 | OTA1 offset, leakage into Q1 at hot |
-| with OTA1's offset and the mirror copies | 0.11 / 0.16 / 0.08 | 22.4 | |
-| with both strings and the branch ratio | 0.08 / 0.12 / 0.05 | 22.4 | |
-
-The transistors read 22.5, 22.9 and 21.9 ppm/C at the three corners in the same runs, all from
-`signoff sim signoff/tacref.toml model` with the core extracted with capacitance.
-
-- A single area ratio left a slope of 4.5 uV/C in the error. Q1 and the eight units of Q2 run at
-  current densities eight times apart, and the kit's recombination current gives them ideality
-  factors of 1.016 and 1.012, so dVBE is not VT ln(8) times a constant. Q2 now has its own
-  saturation current, bandgap and ideality, and the model solves the pair at its working current.
-- The pnp run held the idle mirror at VSG = 0, which leaks about 9 nA into Q1 at 125 C at fast_hot
-  and raised VBE1 by 0.19 mV there. The block run now holds G and VCP 0.3 V over VDD, which leaves
-  2 uV.
-- Sweeping G over the mirror, or the differential input of OTA1, made ngspice fall back to gmin
-  stepping at every point, and one corner ran past 10 minutes. The bench now closes a loop with a
-  behavioural source around the block (G set by the second branch's current, TA by the amplifier's
-  output against G) and takes one operating point a temperature. The sources sit in the fit's own
-  decks and never between the IP's blocks.
-- The first mirror run held node A with a voltage source, but Q1 sits on node A inside the core, so
-  the source read the mirror current less Q1's. The second branch is now the reference, and the
-  first branch's ratio to it is read on another core with both drains held at 0.15 V, where Q1 is
-  off.
-- OTA1 holds V(TA) 49 uV above V(TB) at tt (55 uV at slow_cold), which lowers VREF by 0.2 mV. The
-  amplifier run measures it at the gate voltage that the mirror run found for the fitted current.
-- Under mismatch a sample's OTA1 offset can pass 2 mV, where the bench's offset source first
-  clamped. Its reach is now 20 mV.
-
-Each block of a mismatch sample is fitted from its own instance, so a sample of the model does not
-share its draws with the transistor run of the same seed. model_vref is therefore judged at the
-three corners without mismatch, as the specification states it, and the model's mismatch samples
-serve only the trim study below.
-
-The planted fault `tests/faults/q2_unit_unconnected.patch` leaves one of Q2's eight units without
-its emitter via in the layout (and its emitter label in the schematic). The fitted area ratio falls
-to 6.95, VREF to 0.488 V and the model's TC to 100.9 to 101.9 ppm/C, so the own row model_tc (at most
-60 ppm/C) fails at every corner (`signoff run signoff/tacref.toml --only faults`). The model still
-follows the faulted transistors within 0.17 mV.
-
-## Measurement traps
-
-- The start-up record took its final value at the EN falling crossing, after EN had already begun
-  to pull G up, so t_start_us read 59 us at -40 C. The ramp record now ends 1 us before the crossing.
-- An early crossing of the injector gate at low supply was read as the release, which gave a
-  release share of 0.0007 at 125 C. The last release before EN falls is the one taken.
-- RANGE follows the supply ramp, and its first crossing of VDD/2 at power-up was read as the toggle.
-  The toggle is searched after VDD reaches 95% of its final value.
-- Transient currents rang from one time step to the next with the trapezoidal method (supply
-  current swung negative with EN low). Every run uses `method=gear`.
-- ngspice 45 stops with a `.nodeset` syntax error when a node three levels deep takes a braced
-  expression, such as `v(xdut.xloops.g)={vdd-0.7}`. The DC benches set only nodes A and B, with
-  plain numbers, and still land on the working point at every corner.
-
-## Known behaviour kept
-
-At power-up VREF overshoots for about 1 us, to as much as 1.06 V at the three corners (0.97 V since
-VREF is filtered) and 1.31 V at ff with high resistance and -40 C, and IOUT in the 5 uA range to
-12.8 uA. The injector is released only when the branch current is near or past its final value
-(release share 0.70 to 2.14 over the 10 us ramps at the corners and crossings, core extracted at the
-corners). The startup bench prints both peaks (vref_peak_v, iout_peak_ua) from the supply ramp and
-from the EN restart. A receiving node that cannot take that must be held until VREF settles. The
-start-up port list has no NB, because the comparator runs from its own always-on bias and needs
-nothing from the core before it starts.
-
-The worst mismatch sample of mc_start_hold is 2.11% against the 4% row, at slow_cold (sample 21,
-core extracted with capacitance, VREF filtered), and was 1.93% on the schematic before the core was
-drawn (sample 26).
 
 ## Supply rejection at 1 MHz
 
@@ -653,3 +578,81 @@ Of the crossings only the psrr bench was run again (`signoff sim crossings/cross
 --schematic`). It reads 36.0 dB at ff, 1.5 V and 125 C with low resistance, 30.7 dB at ss with low
 resistance and 39.8 dB at ff with high resistance. Low resistance shortens the filter's time
 constant, so ss with low resistance is the closest case, 0.7 dB over the row.
+
+## Model fitted from block runs
+
+`model/tacref.va` is fitted by the model bench from five block runs at the run's corner: the pnp pair
+of tacref_core at two currents, the resistor strings of tacref_rnet and tacref_rout, the core mirror
+with tacref_bias at the fitted branch current, and tacref_ota at the loop's gate voltage. Four faults
+were met on the way to the present fit.
+
+| build | VREF error (mV) tt / slow_cold / fast_hot | model TC (ppm/C) at tt | cause of the error left |
+|---|---|---|---|
+| one junction, constant area ratio, no offset | 0.48 / 0.45 / 0.57 | 29.7 | dVBE of the pair moves with current |
+| Q2 fitted as its own junction | 0.18 / 0.18 / 0.46 | 21.4 | OTA1 offset, leakage into Q1 at hot |
+| with OTA1's offset and the mirror copies | 0.11 / 0.16 / 0.08 | 22.4 | |
+| with both strings and the branch ratio | 0.08 / 0.12 / 0.05 | 22.4 | |
+
+The transistors read 22.5, 22.9 and 21.9 ppm/C at the three corners in the same runs, all from
+`signoff sim signoff/tacref.toml model` with the core extracted with capacitance.
+
+- A single area ratio left a slope of 4.5 uV/C in the error. Q1 and the eight units of Q2 run at
+  current densities eight times apart, and the kit's recombination current gives them ideality
+  factors of 1.016 and 1.012, so dVBE is not VT ln(8) times a constant. Q2 now has its own
+  saturation current, bandgap and ideality, and the model solves the pair at its working current.
+- The pnp run held the idle mirror at VSG = 0, which leaks about 9 nA into Q1 at 125 C at fast_hot
+  and raised VBE1 by 0.19 mV there. The block run now holds G and VCP 0.3 V over VDD, which leaves
+  2 uV.
+- Sweeping G over the mirror, or the differential input of OTA1, made ngspice fall back to gmin
+  stepping at every point, and one corner ran past 10 minutes. The bench now closes a loop with a
+  behavioural source around the block (G set by the second branch's current, TA by the amplifier's
+  output against G) and takes one operating point a temperature. The sources sit in the fit's own
+  decks and never between the IP's blocks.
+- The first mirror run held node A with a voltage source, but Q1 sits on node A inside the core, so
+  the source read the mirror current less Q1's. The second branch is now the reference, and the
+  first branch's ratio to it is read on another core with both drains held at 0.15 V, where Q1 is
+  off.
+- OTA1 holds V(TA) 49 uV above V(TB) at tt (55 uV at slow_cold), which lowers VREF by 0.2 mV. The
+  amplifier run measures it at the gate voltage that the mirror run found for the fitted current.
+- Under mismatch a sample's OTA1 offset can pass 2 mV, where the bench's offset source first
+  clamped. Its reach is now 20 mV.
+
+Each block of a mismatch sample is fitted from its own instance, so a sample of the model does not
+share its draws with the transistor run of the same seed. model_vref is therefore judged at the
+three corners without mismatch, as the specification states it, and the model's mismatch samples
+serve only the trim study below.
+
+The planted fault `tests/faults/q2_unit_unconnected.patch` leaves one of Q2's eight units without
+its emitter via in the layout (and its emitter label in the schematic). The fitted area ratio falls
+to 6.95, VREF to 0.488 V and the model's TC to 100.9 to 101.9 ppm/C, so the own row model_tc (at most
+60 ppm/C) fails at every corner (`signoff run signoff/tacref.toml --only faults`). The model still
+follows the faulted transistors within 0.17 mV.
+
+## Measurement traps
+
+- The start-up record took its final value at the EN falling crossing, after EN had already begun
+  to pull G up, so t_start_us read 59 us at -40 C. The ramp record now ends 1 us before the crossing.
+- An early crossing of the injector gate at low supply was read as the release, which gave a
+  release share of 0.0007 at 125 C. The last release before EN falls is the one taken.
+- RANGE follows the supply ramp, and its first crossing of VDD/2 at power-up was read as the toggle.
+  The toggle is searched after VDD reaches 95% of its final value.
+- Transient currents rang from one time step to the next with the trapezoidal method (supply
+  current swung negative with EN low). Every run uses `method=gear`.
+- ngspice 45 stops with a `.nodeset` syntax error when a node three levels deep takes a braced
+  expression, such as `v(xdut.xloops.g)={vdd-0.7}`. The DC benches set only nodes A and B, with
+  plain numbers, and still land on the working point at every corner.
+
+## Known behaviour kept
+
+At power-up VREF overshoots for about 1 us, to as much as 1.06 V at the three corners (0.97 V since
+VREF is filtered) and 1.31 V at ff with high resistance and -40 C, and IOUT in the 5 uA range to
+12.8 uA. The injector is released only when the branch current is near or past its final value
+(release share 0.70 to 2.14 over the 10 us ramps at the corners and crossings, core extracted at the
+corners). The startup bench prints both peaks (vref_peak_v, iout_peak_ua) from the supply ramp and
+from the EN restart. A receiving node that cannot take that must be held until VREF settles. The
+start-up port list has no NB, because the comparator runs from its own always-on bias and needs
+nothing from the core before it starts.
+
+The worst mismatch sample of mc_start_hold is 2.11% against the 4% row, at slow_cold (sample 21,
+core extracted with capacitance, VREF filtered), and was 1.93% on the schematic before the core was
+drawn (sample 26).
