@@ -43,15 +43,14 @@ $(OSDI): model/tacref.va
 model: netlist layout $(OSDI)
 	signoff sim $(CONFIG) model --corner $(corner_name) --at vdd=$(VDD) --out build/model/fit
 
-# the PTAT ratio trim study on the model at each corner's mismatch samples, too long for CI;
-# the record goes to doc/trim.md, and a sample that gave no fit is named there
+# the PTAT ratio trim study on the model at each corner's mismatch samples, too long for CI, with its
+# record in doc/trim.md; signoff's verdict on the samples is not used, since a sample's blocks and its
+# transistor run draw their mismatch apart, but a sample that gave no fit fails the study
 trim: netlist layout $(OSDI)
-	status=0; \
 	for corner in slow_cold tt fast_hot; do \
-	  signoff sim $(CONFIG) model --corner $$corner --samples $(SEEDS) -j $(JOBS) --out build/trim/$$corner || status=1; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples $(SEEDS) -j $(JOBS) --out build/trim/$$corner; \
 	done; \
-	python3 model/trim.py build/trim --output doc/trim.md || status=1; \
-	exit $$status
+	python3 model/trim.py build/trim --output doc/trim.md
 
 drc: layout netlist
 	signoff run $(CORE_CONFIG) --only drc

@@ -8,11 +8,12 @@ from fit import FitError, box_tc_ppm, reference_voltage
 
 import numpy as np
 
-TARGET = 0.500
+# the specification's VREF, and the untrimmed VREF at tt (func_vref_typ), where the TC is least
+TARGETS = (0.500, 0.5033)
 TRIM_TEMPERATURE = 27.0
 TEMPERATURE = np.arange(-40.0, 125.5, 1.0)
 BITS = 4
-STEPS = (0.005, 0.01, 0.02)
+STEPS = (0.005, 0.01)
 CORNERS = ("slow_cold", "tt", "fast_hot")
 
 
@@ -25,7 +26,7 @@ def read_samples(folder):
     runs = sorted(path for path in folder.glob("*_sample_*") if path.is_dir())
     if not runs:
         raise StudyError(f"{folder}: no sample runs of the model bench")
-    samples, missing = [], []
+    samples, transistors, missing = [], [], []
     for run in runs:
         path = run / "parameters.json"
         if not path.exists():
@@ -33,9 +34,11 @@ def read_samples(folder):
             continue
         try:
             samples.append(json.loads(path.read_text())["parameters"])
-        except (json.JSONDecodeError, KeyError) as error:
-            raise StudyError(f"{path}: unreadable ({error})") from None
-    return samples, missing
+            table = np.loadtxt(run / "model.dat", skiprows=1, ndmin=2)
+        except (OSError, ValueError, KeyError) as error:
+            raise StudyError(f"{run}: unreadable ({error})") from None
+        transistors.append(float(np.interp(TRIM_TEMPERATURE, table[:, 0], table[:, 1])))
+    return samples, np.array(transistors), missing
 
 
 def trimmed(parameters, gain):
@@ -43,21 +46,21 @@ def trimmed(parameters, gain):
     return dict(parameters, r2=parameters["r2"] / gain)
 
 
-def trim_code(parameters, step):
+def trim_code(parameters, step, target):
     codes = np.arange(-2 ** (BITS - 1), 2 ** (BITS - 1))
     values = [float(reference_voltage(TRIM_TEMPERATURE, trimmed(parameters, 1 + code * step))) for code in codes]
-    best = int(np.argmin(np.abs(np.array(values) - TARGET)))
+    best = int(np.argmin(np.abs(np.array(values) - target)))
     return int(codes[best])
 
 
-def summary(samples, step):
+def summary(samples, step, target):
     rows = {"vref27": [], "worst": [], "tc": [], "code": []}
     for parameters in samples:
-        code = 0 if step is None else trim_code(parameters, step)
+        code = 0 if step is None else trim_code(parameters, step, target)
         gain = 1.0 if step is None else 1 + code * step
         vref = reference_voltage(TEMPERATURE, trimmed(parameters, gain))
         rows["vref27"].append(float(np.interp(TRIM_TEMPERATURE, TEMPERATURE, vref)))
-        rows["worst"].append(float(np.max(np.abs(vref - TARGET))))
+        rows["worst"].append(float(np.max(np.abs(vref - target))))
         rows["tc"].append(box_tc_ppm(TEMPERATURE, vref))
         rows["code"].append(code)
     return {name: np.array(values) for name, values in rows.items()}
@@ -67,28 +70,38 @@ def study(build):
     results, notes = {}, []
     for corner in CORNERS:
         folder = build / corner / "spec" / "model"
-        samples, missing = read_samples(folder)
+        samples, transistors, missing = read_samples(folder)
         if missing:
             notes.append(f"{corner}: {len(missing)} of {len(samples) + len(missing)} samples gave no fit "
                          f"({', '.join(missing)}) and are left out")
-        results[corner] = {"count": len(samples), "untrimmed": summary(samples, None)}
-        for step in STEPS:
-            results[corner][step] = summary(samples, step)
+        results[corner] = {"count": len(samples), "transistors": transistors,
+                           "trims": {(target, None): summary(samples, None, target) for target in TARGETS[:1]}}
+        for target in TARGETS:
+            for step in STEPS:
+                results[corner]["trims"][target, step] = summary(samples, step, target)
     return results, notes
 
 
-def table(results):
-    lines = ["| corner | samples | trim step | sigma at 27 C (mV) | worst at 27 C (mV) | "
-             "worst over -40 to 125 C (mV) | TC mean / worst (ppm/C) | codes used |",
-             "|---|---|---|---|---|---|---|---|"]
+def transistor_lines(results):
+    lines = ["| corner | samples | sigma at 27 C (mV), transistors | sigma at 27 C (mV), model |",
+             "|---|---|---|---|"]
     for corner, result in results.items():
-        for key in ["untrimmed", *STEPS]:
-            row = result[key]
-            label = "none" if key == "untrimmed" else f"{key * 100:g}%"
-            codes = "" if key == "untrimmed" else f"{row['code'].min():+d} to {row['code'].max():+d}"
+        lines.append(f"| {corner} | {result['count']} | {np.std(result['transistors']) * 1e3:.2f} | "
+                     f"{np.std(result['trims'][TARGETS[0], None]['vref27']) * 1e3:.2f} |")
+    return lines
+
+
+def table(results):
+    lines = ["| corner | samples | target (V) | trim step | sigma at 27 C (mV) | worst off target at 27 C (mV) | "
+             "worst off target, -40 to 125 C (mV) | TC mean / worst (ppm/C) | codes used |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        for (target, step), row in result["trims"].items():
+            label = "none" if step is None else f"{step * 100:g}%"
+            codes = "" if step is None else f"{row['code'].min():+d} to {row['code'].max():+d}"
             lines.append(
-                f"| {corner} | {result['count']} | {label} | {np.std(row['vref27']) * 1e3:.2f} | "
-                f"{np.max(np.abs(row['vref27'] - TARGET)) * 1e3:.2f} | {np.max(row['worst']) * 1e3:.2f} | "
+                f"| {corner} | {result['count']} | {target:.4f} | {label} | {np.std(row['vref27']) * 1e3:.2f} | "
+                f"{np.max(np.abs(row['vref27'] - target)) * 1e3:.2f} | {np.max(row['worst']) * 1e3:.2f} | "
                 f"{np.mean(row['tc']):.1f} / {np.max(row['tc']):.1f} | {codes} |")
     return lines
 
@@ -104,24 +117,33 @@ def main(argv):
         "# PTAT ratio trim study",
         "",
         f"Generated by model/trim.py from the model bench's mismatch runs in {arguments.build} (make trim).",
-        "Every figure comes from the model: the equations of model/tacref.va as evaluated by model/fit.py,",
+        "The runs use the netlists of signoff/tacref.toml: tacref_core extracted from its layout with",
+        "capacitance, the other leaves from their schematics. Every figure in the first table comes from",
+        "the model: the equations of model/tacref.va as evaluated by model/fit.py,",
         "with parameters that the model bench fitted from block runs of each mismatch sample. The model",
         "bench checks at every run that the simulated Verilog-A and these equations agree.",
         "",
         f"A {BITS}-bit code scales the PTAT ratio Rout / R2 by 1 + code x step. Each sample is trimmed once,",
-        f"at {TRIM_TEMPERATURE:g} C, to the code that brings VREF closest to {TARGET:.3f} V, and is then read",
-        "from -40 to 125 C in 1 C steps.",
+        f"at {TRIM_TEMPERATURE:g} C, to the code that brings VREF closest to the target, and is then read",
+        f"from -40 to 125 C in 1 C steps. The targets are the specification's {TARGETS[0]:.3f} V and the",
+        f"untrimmed VREF at tt, {TARGETS[1]:.4f} V, near which the TC is least.",
         "",
         *table(results),
         "",
         "Each block of a sample (the pnp pair, the resistor strings, the mirror copies, the amplifier) is",
         "fitted from its own instance, so the draws of one sample are independent across blocks, as",
-        "they are for separate devices, but the model has no correlation between its parameters.",
+        "they are for separate devices, but the model has no correlation between its parameters. The",
+        "same runs simulate the whole IP on transistors for each seed, and its untrimmed spread is",
+        "given beside the model's for comparison.",
+        "",
+        *transistor_lines(results),
     ]
     if notes:
         lines += ["", "Runs left out:", ""] + [f"- {note}" for note in notes]
     arguments.output.write_text("\n".join(lines) + "\n")
-    print("\n".join(table(results)))
+    print("\n".join(table(results) + [""] + transistor_lines(results)))
+    if notes:
+        raise StudyError("; ".join(notes))
 
 
 if __name__ == "__main__":

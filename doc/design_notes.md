@@ -628,6 +628,21 @@ to 6.95, VREF to 0.488 V and the model's TC to 100.9 to 101.9 ppm/C, so the own 
 60 ppm/C) fails at every corner (`signoff run signoff/tacref.toml --only faults`). The model still
 follows the faulted transistors within 0.17 mV.
 
+## PTAT ratio trim study
+
+`make trim` (40 mismatch samples at each corner, model fitted from each sample's block runs,
+`doc/trim.md`) shows what a one-temperature trim of the PTAT ratio, which a later release adds,
+leaves of the VREF spread. The model's untrimmed sigma at 27 C is 2.57 mV at slow_cold against
+2.99 mV for the transistors of the same seeds, so it carries most but not all of the spread.
+
+A 4-bit trim in 0.5% steps at 27 C takes the sigma at 27 C to 0.34 mV at every corner, but over
+-40 to 125 C samples still stand up to 4.2 to 5.6 mV off their target, and the mean TC rises from
+27.7 ppm/C to 33 ppm/C (target 0.5033 V) or 41 ppm/C (target 0.500 V). Only the offsets that act
+like a change of dVBE (OTA1's offset, the branch ratio) are removed by a PTAT trim without a tilt.
+Scale errors, such as Rout against the CTAT strings, are traded for a slope, so a single-point PTAT
+trim should aim at the untrimmed VREF of the typical corner and not at 0.500 V, and a trim of the
+CTAT share, or a second temperature, is needed to hold the full-range spread under 1%.
+
 ## Measurement traps
 
 - The start-up record took its final value at the EN falling crossing, after EN had already begun
