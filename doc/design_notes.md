@@ -640,8 +640,9 @@ A 4-bit trim in 0.5% steps at 27 C takes the sigma at 27 C to 0.34 mV at every c
 27.7 ppm/C to 33 ppm/C (target 0.5033 V) or 41 ppm/C (target 0.500 V). Only the offsets that act
 like a change of dVBE (OTA1's offset, the branch ratio) are removed by a PTAT trim without a tilt.
 Scale errors, such as Rout against the CTAT strings, are traded for a slope, so a single-point PTAT
-trim should aim at the untrimmed VREF of the typical corner and not at 0.500 V, and a trim of the
-CTAT share, or a second temperature, is needed to hold the full-range spread under 1%.
+trim should aim at the untrimmed VREF of the typical corner and not at 0.500 V. A full-range spread
+much below 5 mV would need a second trim, of the CTAT share or at a second temperature, which the
+study does not cover.
 
 ## Measurement traps
 
