@@ -218,3 +218,17 @@ def test_bench_refuses_to_run_outside_signoff(tmp_path):
                                capture_output=True, text=True, timeout=30)
     assert completed.returncode != 0
     assert "SIGNOFF_DIR" in completed.stderr
+
+
+def test_trim_picks_the_code_that_meets_the_target():
+    import trim
+    parameters = ideal_parameters()
+    target = float(fit.reference_voltage(27.0, trim.trimmed(parameters, 1 + 3 * 0.01)))
+    assert trim.trim_code(parameters, 0.01, target) == 3
+    assert trim.trim_code(parameters, 0.01, target + 1.0) == 2 ** (trim.BITS - 1) - 1
+
+
+def test_trim_study_fails_without_sample_runs(tmp_path):
+    import trim
+    with pytest.raises(trim.StudyError, match="no sample runs"):
+        trim.read_samples(tmp_path)
