@@ -48,7 +48,7 @@ PINS = [
 
 DESIGN = (
     "tacref, the bias reference hard IP of a SKY130 sub-GHz radio, is a Banba current-mode bandgap whose "
-    "cascoded pfet_01v8_lvt mirrors copy one branch current into a voltage output resistor (VREF = 0.500 V) "
+    "cascoded pfet_01v8_lvt mirrors copy one branch current into a voltage output resistor (VREF = 0.500 V, filtered by a MIM capacitor) "
     "and into a sourced reference current IOUT of 5 or 20 uA, selected by RANGE. A second amplifier forces "
     "the output mirror's drain to track the core mirror's drain, so IOUT keeps its ratio to the branch "
     "current while the receiving bias node swings. The IP is untrimmed, has no logic and is powered down by EN."
