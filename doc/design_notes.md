@@ -657,7 +657,6 @@ study does not cover.
 - ngspice 45 stops with a `.nodeset` syntax error when a node three levels deep takes a braced
   expression, such as `v(xdut.xloops.g)={vdd-0.7}`. The DC benches set only nodes A and B, with
   plain numbers, and still land on the working point at every corner.
-
 - signoff takes a figure for one without its unit's prefix when every value of a row is small.
   `make model` at fast_hot alone printed vref_err_mv 0.047 mV as not measured, so the model bench
   lists vref_err_mv in as_printed. The figure is in mV.
