@@ -152,6 +152,7 @@ These items of signoff/pending are the project's own.
 | crossing_ramp_1ms_release | on a 1 ms supply ramp (runs made before VREF was filtered) the injector lets go at 0.42 to 0.49 of the final branch current at 125 C (make crossings, schematic), under the 0.5 that release_share asks of the 10 us ramp; every one of the 240 seeds of those runs starts and holds VREF within 1.93% |
 | tool_rc_extraction | tool: with parasitics = "rc" Magic's resistance extraction gives tacref_core 9,333 resistors, 8,595 of them on VDD from 1 ohm to 1e14 ohm (the n-well as a mesh); every point of the copy sweep then needs gmin stepping, a start-up transient takes 55 s against 3 s, and signoff/tacref.toml took 1,941 s of spec at -j 8 (about 250 CPU-minutes), too long for CI on a smaller machine; signoff/tacref.toml therefore extracts the core with "c", and signoff/pex.toml holds vref_tc, copy_err_5u and copy_err_20u on the core extracted with "rc" against the same limits |
 | tool_netlist_label | tool: signoff's tables and values.csv mark every row of signoff/tacref.toml and signoff/pex.toml "on the schematic" or "schematic" although tacref_core is simulated there from its extracted layout (its own note names only the other five leaves as schematic); the README says which netlist each figure comes from |
+| tool_sim_row_corners | tool: signoff sim judges every row of a bench at the corner it runs, rows stated at tt alone included (func_iout_typ reads missed at slow_cold in make mc, 0.905 against 0.98), so make mc does not use the exit status of its VREF spread run and reads the sigma it prints; signoff run judges each row at its own corners only |
 
 ## Plots
 
