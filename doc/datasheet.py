@@ -19,6 +19,7 @@ sys.path.append(str(ROOT / "meas"))
 from spicedata import DataError, check_increasing, read_wrdata, require, sweep_window
 import copy_error
 import func as func_bench
+import psrr as psrr_bench
 import tc as tc_bench
 
 import numpy as np
@@ -459,9 +460,7 @@ def read_copy(build, corners):
             data = read_run(path, copy_error.SCALE, "iout", "ibranch")
             with reading(path):
                 sweep = sweep_window(data, copy_error.SCALE, copy_error.OUTPUT_LOW, copy_error.OUTPUT_HIGH)
-                if np.any(sweep["ibranch"] == 0):
-                    raise DataError("core branch current is zero at some point")
-            error = (sweep["iout"] / (ratio * sweep["ibranch"]) - 1) * 100
+                error = copy_error.copy_error_pct(sweep, ratio)
             curves[level, corner] = (sweep[copy_error.SCALE], error)
     return curves
 
@@ -471,13 +470,9 @@ def read_rejection(build, corners):
     for corner in corners:
         path = run_path(build, REQUIRED, "psrr", corner, "psrr_ac.dat")
         data = read_run(path, "frequency", "vref_re", "vref_im", "vdd_re", "vdd_im")
-        supply = data["vdd_re"] + 1j * data["vdd_im"]
-        response = data["vref_re"] + 1j * data["vref_im"]
         with reading(path):
             check_increasing(data["frequency"], "frequency")
-            if np.any(supply == 0) or np.any(response == 0):
-                raise DataError("zero AC response")
-        curves[corner] = (data["frequency"], -20 * np.log10(np.abs(response / supply)))
+            curves[corner] = (data["frequency"], psrr_bench.rejection_db(data))
     return curves
 
 

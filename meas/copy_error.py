@@ -16,6 +16,13 @@ RATIOS = {0: 1.0, 1: 4.0}
 LIMITS = {"err_pct": "max", "ota2_margin_v": "min", "vfix_v": "min"}
 
 
+def copy_error_pct(sweep, ratio):
+    # signed, IOUT against its share of the core branch current
+    if np.any(sweep["ibranch"] == 0):
+        raise DataError("core branch current is zero at some point")
+    return (sweep["iout"] / (ratio * sweep["ibranch"]) - 1) * 100
+
+
 def measure(data, level):
     require(data, SCALE, "iout", "ibranch", "vref", "vfix")
     margins = sorted(name for name in data if name.startswith("margin_"))
@@ -29,10 +36,8 @@ def measure(data, level):
     except OffWorkingPoint as reason:
         return off_working_point(LIMITS, vref, reason)
 
-    if np.any(sweep["ibranch"] == 0):
-        raise DataError("core branch current is zero at some point")
     ratio = RATIOS[level]
-    error = np.abs(sweep["iout"] / (ratio * sweep["ibranch"]) - 1) * 100
+    error = np.abs(copy_error_pct(sweep, ratio))
     figures = {
         "err_pct": float(error.max()),
         "ota2_margin_v": float(min(sweep[name].min() for name in margins)),

@@ -14,6 +14,15 @@ AC_FREQUENCY = 1e6
 LIMITS = {"dc_db": "min", "ac_1mhz_db": "min", "tap_shift_uv": "max"}
 
 
+def rejection_db(ac):
+    # VREF against VDD, in dB below the supply
+    supply = ac["vdd_re"] + 1j * ac["vdd_im"]
+    response = ac["vref_re"] + 1j * ac["vref_im"]
+    if np.any(supply == 0) or np.any(response == 0):
+        raise DataError("zero AC response in psrr_ac")
+    return -20 * np.log10(np.abs(response / supply))
+
+
 def measure(dc, ac):
     require(dc, "v-sweep", "vref", "tap")
     require(ac, "frequency", "vref_re", "vref_im", "vdd_re", "vdd_im", "vref_op")
@@ -36,13 +45,8 @@ def measure(dc, ac):
         raise DataError("VREF is exactly flat over the supply sweep, the rejection is unbounded")
     supply_span = sweep["v-sweep"].max() - sweep["v-sweep"].min()
 
-    supply = ac["vdd_re"] + 1j * ac["vdd_im"]
-    response = ac["vref_re"] + 1j * ac["vref_im"]
-    if np.any(supply == 0) or np.any(response == 0):
-        raise DataError("zero AC response in psrr_ac")
-    gain_db = 20 * np.log10(np.abs(response / supply))
     query = np.clip(np.log10(AC_FREQUENCY), np.log10(frequency[0]), np.log10(frequency[-1]))
-    ac_db = -float(np.interp(query, np.log10(frequency), gain_db))
+    ac_db = float(np.interp(query, np.log10(frequency), rejection_db(ac)))
 
     tap = sweep["tap"]
     figures = {

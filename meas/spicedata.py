@@ -107,6 +107,13 @@ def sweep_window(data, scale, low, high):
     return {name: column[keep] for name, column in data.items()}
 
 
+def box_tc_ppm(temperature, vref):
+    # (max - min) over mean times the temperature span
+    temperature = np.asarray(temperature, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    return float((vref.max() - vref.min()) / (vref.mean() * (temperature.max() - temperature.min())) * 1e6)
+
+
 def check_increasing(values, name, strict=True):
     steps = np.diff(values)
     if np.any(steps <= 0 if strict else steps < 0):

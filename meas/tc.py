@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.append(str(Path(__file__).resolve().parent))
 # spicedata pins numpy to one thread, so it comes first
-from spicedata import (OffWorkingPoint, check_working_point, data_path, off_working_point,
+from spicedata import (OffWorkingPoint, box_tc_ppm, check_working_point, data_path, off_working_point,
                        parse_arguments, read_wrdata, require, run, sweep_window)
 
 import numpy as np
@@ -24,9 +24,8 @@ def measure(data):
     except OffWorkingPoint as reason:
         return off_working_point(LIMITS, vref, reason)
 
-    span = temperature.max() - temperature.min()
     figures = {
-        "vref_tc_ppm": (vref.max() - vref.min()) / (vref.mean() * span) * 1e6,
+        "vref_tc_ppm": box_tc_ppm(temperature, vref),
         "ota1_tail_margin_v": float(np.min(sweep["tail"] - sweep["tail_vdsat"])),
         "vref_min_v": float(vref.min()),
         "vref_max_v": float(vref.max()),

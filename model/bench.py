@@ -8,11 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "meas"))
 sys.path.append(str(ROOT / "model"))
 # spicedata pins numpy to one thread, so it comes first
-from spicedata import DataError, check_working_point, format_figures, read_wrdata, require
+from spicedata import DataError, box_tc_ppm, check_working_point, format_figures, read_wrdata, require
 
 import numpy as np
 
-from fit import (TNOM, FitError, area_ratio, box_tc_ppm, branch_current, core_node_voltages, fit_pnp,
+from fit import (TNOM, FitError, area_ratio, branch_current, core_node_voltages, fit_pnp,
                  fit_resistor, reference_voltage)
 
 # block bias, near the core's operating point at 27 C

@@ -150,8 +150,3 @@ def reference_voltage(temp_c, parameters):
     rout = resistance(temp_c, parameters["rout"], parameters["rout_tc1"], parameters["rout_tc2"])
     return parameters["copy_vref"] * branch_current(temp_c, parameters) * rout
 
-
-def box_tc_ppm(temp_c, vref):
-    temp_c = np.asarray(temp_c, dtype=float)
-    vref = np.asarray(vref, dtype=float)
-    return float((vref.max() - vref.min()) / (vref.mean() * (temp_c.max() - temp_c.min())) * 1e6)

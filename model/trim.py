@@ -4,9 +4,13 @@ import sys
 from pathlib import Path
 
 sys.path.append(str(Path(__file__).resolve().parent))
-from fit import FitError, box_tc_ppm, reference_voltage
+sys.path.append(str(Path(__file__).resolve().parent.parent / "meas"))
+# spicedata pins numpy to one thread, so it comes first
+from spicedata import box_tc_ppm
 
 import numpy as np
+
+from fit import FitError, reference_voltage
 
 # the specification's VREF, and the untrimmed VREF at tt (func_vref_typ), where the TC is least
 TARGETS = (0.500, 0.5033)

@@ -11,7 +11,7 @@ sys.path.append(str(Path(__file__).resolve().parent.parent / "model"))
 
 import bench
 import fit
-from spicedata import DataError, read_wrdata
+from spicedata import DataError, box_tc_ppm, read_wrdata
 
 TEMPERATURE = np.arange(-40.0, 126.0, 5.0)
 
@@ -158,7 +158,7 @@ def test_unequal_taps_act_like_an_offset():
 def test_box_tc_on_a_parabola():
     vref = 0.5 + 1e-7 * (TEMPERATURE - 40) ** 2
     expected = 7.225e-4 / (0.50024125 * 165) * 1e6
-    assert fit.box_tc_ppm(TEMPERATURE, vref) == pytest.approx(expected, rel=1e-9)
+    assert box_tc_ppm(TEMPERATURE, vref) == pytest.approx(expected, rel=1e-9)
 
 
 PAIRED = ("i-sweep", "vbe1", "vbe2")
