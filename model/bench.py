@@ -12,8 +12,8 @@ from spicedata import DataError, box_tc_ppm, check_working_point, format_figures
 
 import numpy as np
 
-from fit import (TNOM, FitError, area_ratio, branch_current, core_node_voltages, fit_pnp,
-                 fit_resistor, reference_voltage)
+from fit import (TNOM, FitError, area_ratio, branch_current, core_solution, fit_pnp, fit_resistor,
+                 reference_voltage)
 
 # block bias, near the core's operating point at 27 C
 I_LOW = 1.5e-6
@@ -50,8 +50,8 @@ def write_deck(template, path, substitutions):
     text = template
     for key, value in substitutions.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in "".join(line for line in text.splitlines() if not line.startswith("*")):
-        leftover = [line for line in text.splitlines() if "@" in line and not line.startswith("*")]
+    leftover = [line for line in text.splitlines() if "@" in line and not line.startswith("*")]
+    if leftover:
         raise BenchError(f"{path.name}: unfilled placeholder in {leftover[0]!r}")
     path.write_text(text)
 
@@ -201,7 +201,7 @@ def main():
     parameters |= copies
     quality |= {f"{name}_spread": value for name, value in copy_spread.items()}
 
-    common_mode = parameters["tap_b"] * core_node_voltages(temp_c, parameters)[1]
+    common_mode = parameters["tap_b"] * core_solution(temp_c, parameters)["vb"]
     write_deck((model_dir / "amplifier.sp").read_text(), directory / "amplifier.sp",
                {"HEADER": header, "NETLIST": netlist, "RUNS": amplifier_runs(temp_c, drive, common_mode)})
     ngspice(directory / "amplifier.sp", directory)

@@ -38,7 +38,7 @@ def resistance(temp_c, r0, tc1, tc2, tnom=TNOM):
     return r0 * (1.0 + tc1 * dt + tc2 * dt * dt)
 
 
-def _check_series(temp_c, *series, positive=True):
+def _check_series(temp_c, *series):
     temp_c = np.asarray(temp_c, dtype=float)
     if temp_c.ndim != 1 or temp_c.size < MIN_POINTS:
         raise FitError(f"need at least {MIN_POINTS} temperatures, have {temp_c.size}")
@@ -50,7 +50,7 @@ def _check_series(temp_c, *series, positive=True):
             raise FitError(f"{values.size} values against {temp_c.size} temperatures")
         if not np.all(np.isfinite(values)):
             raise FitError("non-finite value in the fit data")
-        if positive and np.any(values <= 0):
+        if np.any(values <= 0):
             raise FitError("a value that must be positive is not")
     return temp_c
 
@@ -120,17 +120,14 @@ def core_solution(temp_c, parameters, passes=12):
     for _ in range(passes):
         vb = (tap_a * va - vos) / tap_b
         iq1 = copy_a * (iq2 + vb / rs_b) - va / rs_a
-        if np.any(iq1 <= 0) or np.any(iq2 <= 0):
+        if np.any(iq1 <= 0):
             raise FitError("the core equations found no working point")
         va = base_emitter_voltage(iq1, temp_c, q1)
         vb = (tap_a * va - vos) / tap_b
         iq2 = (vb - base_emitter_voltage(iq2, temp_c, q2)) / r2
+        if np.any(iq2 <= 0):
+            raise FitError("the core equations found no working point")
     return {"va": va, "vb": vb, "iq1": iq1, "iq2": iq2, "branch": iq2 + vb / rs_b}
-
-
-def core_node_voltages(temp_c, parameters):
-    solution = core_solution(temp_c, parameters)
-    return solution["va"], solution["vb"]
 
 
 def area_ratio(temp_c, parameters):

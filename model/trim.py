@@ -79,7 +79,7 @@ def study(build):
             notes.append(f"{corner}: {len(missing)} of {len(samples) + len(missing)} samples gave no fit "
                          f"({', '.join(missing)}) and are left out")
         results[corner] = {"count": len(samples), "transistors": transistors,
-                           "trims": {(target, None): summary(samples, None, target) for target in TARGETS[:1]}}
+                           "trims": {(TARGETS[0], None): summary(samples, None, TARGETS[0])}}
         for target in TARGETS:
             for step in STEPS:
                 results[corner]["trims"][target, step] = summary(samples, step, target)
