@@ -508,6 +508,15 @@ def colour(corners, corner):
     return COLOURS[corners.index(corner) % len(COLOURS)]
 
 
+def finish_pair(upper, lower, upper_label, lower_label, x_label, columns):
+    upper.set_ylabel(upper_label)
+    lower.set_ylabel(lower_label)
+    lower.set_xlabel(x_label)
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    upper.legend(fontsize=7, ncol=columns)
+
+
 def plot_temperature(corners, extracted, resistive):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for corner in corners:
@@ -568,12 +577,7 @@ def plot_startup(corners, temperatures, curves):
         time = first["time"][low] * 1e6
         for axes in (upper, lower):
             axes.axvspan(time.min(), time.max(), color="grey", alpha=0.15, linewidth=0)
-    upper.set_ylabel("VREF (V)")
-    lower.set_ylabel("IOUT (uA)")
-    lower.set_xlabel("time (us)")
-    for axes in (upper, lower):
-        axes.grid(alpha=0.3)
-    upper.legend(fontsize=7, ncol=3)
+    finish_pair(upper, lower, "VREF (V)", "IOUT (uA)", "time (us)", 3)
     return figure
 
 
@@ -593,12 +597,7 @@ def plot_model(corners, curves):
         upper.plot(temperature, transistors, color=colour(corners, corner), label=f"{corner}, transistors")
         upper.plot(temperature, model, color=colour(corners, corner), linestyle="--", label=f"{corner}, model")
         lower.plot(temperature, (model - transistors) * 1e3, color=colour(corners, corner))
-    upper.set_ylabel("VREF (V)")
-    lower.set_ylabel("model - transistors (mV)")
-    lower.set_xlabel("temperature (C)")
-    for axes in (upper, lower):
-        axes.grid(alpha=0.3)
-    upper.legend(fontsize=7, ncol=2)
+    finish_pair(upper, lower, "VREF (V)", "model - transistors (mV)", "temperature (C)", 2)
     return figure
 
 
