@@ -15,25 +15,39 @@ xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 
 .tran 20n {120u+ramp} 0 50n uic
 
+* sense copies of both injectors and of the comparator's pair and load, outside the IP, biased by buffers
+* from the start-up's nets, so that their currents and gm read by name on the schematic and on the drawn leaf
+esu sense_su 0 xdut.xloops.xsu.su 0 1
+esx sense_sx 0 xdut.xloops.xsu.sx 0 1
+egi sense_gi 0 xdut.xloops.xsu.gi 0 1
+er sense_r 0 xdut.xloops.xsu.r 0 1
+edr sense_dr 0 xdut.xloops.xsu.dr 0 1
+ect sense_ct 0 xdut.xloops.xsu.ct 0 1
+evdd sense_vdd 0 vdd 0 1
+xsense_mi sense_gi sense_su 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense_mis sense_gi sense_sx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_ms9 sense_dr sense_r sense_ct 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense_ms11 sense_dr sense_dr sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .control
 save v(vdd) v(en) v(vref) v(xdut.xloops.xsu.su) i(vsup) v(xdut.xloops.a) v(xdut.xloops.xsu.r)
-+ @m.xdut.xloops.xsu.xmi.msky130_fd_pr__nfet_01v8[id] @m.xload.msky130_fd_pr__nfet_01v8[id]
-+ @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
-+ @m.xdut.xloops.xsu.xms9.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xloops.xsu.xms11.msky130_fd_pr__pfet_01v8_lvt[gm]
++ @m.xsense_mi.msky130_fd_pr__nfet_01v8[id] @m.xsense_mis.msky130_fd_pr__nfet_01v8[id]
++ @m.xload.msky130_fd_pr__nfet_01v8[id] @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
++ @m.xsense_ms9.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xsense_ms11.msky130_fd_pr__pfet_01v8_lvt[gm]
 run
 
 let vdd = v(vdd)
 let en = v(en)
 let vref = v(vref)
 let su = v(xdut.xloops.xsu.su)
-let isu = @m.xdut.xloops.xsu.xmi.msky130_fd_pr__nfet_01v8[id]
+let isu = @m.xsense_mi.msky130_fd_pr__nfet_01v8[id] + @m.xsense_mis.msky130_fd_pr__nfet_01v8[id]
 let ibranch = @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] + @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
 let idd = -i(vsup)
 let a = v(xdut.xloops.a)
 let replica = v(xdut.xloops.xsu.r)
 let iout = @m.xload.msky130_fd_pr__nfet_01v8[id]
-let gm_pair = @m.xdut.xloops.xsu.xms9.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_load = @m.xdut.xloops.xsu.xms11.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_pair = @m.xsense_ms9.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_load = @m.xsense_ms11.msky130_fd_pr__pfet_01v8_lvt[gm]
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vdd en vref isu ibranch su idd a replica iout gm_pair gm_load

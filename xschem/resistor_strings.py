@@ -13,7 +13,7 @@ COLUMN_PITCH = 240
 UNIT_PITCH = 60
 TOP = -800
 
-# string name, units, top net, bottom net; capacitor name, W, L, top plate net, bottom plate net
+# string name, units, top net, bottom net; capacitor name, W, L, top plate net, bottom plate net, units
 CELLS = {
     "tacref_rnet": {
         "ports": ["A", "B", "C", "TA", "TB", "VSS"],
@@ -28,7 +28,8 @@ CELLS = {
     "tacref_rout": {
         "ports": ["VREF", "VSS"],
         "strings": [("ROUT", 20, "VREF", "VSS")],
-        "capacitors": [("CF", 35, 35, "VREF", "VSS")],
+        # the kit's mim cell stops at 30 um a side, so the 8.8 pF filter is nine 22 um units
+        "capacitors": [("CF", 22, 22, "VREF", "VSS", 9)],
     },
 }
 
@@ -121,10 +122,12 @@ def draw(cell):
     sheet.text(column * COLUMN_PITCH, TOP - 90, "dummies")
     dummies()
 
-    for name, width, length, top, bottom in cell.get("capacitors", []):
-        sheet.text(column * COLUMN_PITCH, TOP - 90, f"{name}, {width} x {length} um mim")
-        sheet.text(column * COLUMN_PITCH, TOP - 60, "with Rout a pole near 0.65 MHz, bottom plate on VSS", 0.2)
-        sheet.capacitor(column * COLUMN_PITCH, TOP, name, width, length, top, bottom)
+    for name, width, length, top, bottom, units in cell.get("capacitors", []):
+        sheet.text(column * COLUMN_PITCH, TOP - 90, f"{name}, {units} x {width} x {length} um mim")
+        sheet.text(column * COLUMN_PITCH, TOP - 60, "with Rout a pole near 0.16 MHz, bottom plate on VSS", 0.2)
+        for index in range(units):
+            sheet.capacitor(column * COLUMN_PITCH, TOP + index * UNIT_PITCH * 2, f"{name}_{index}", width, length,
+                            top, bottom)
         column += 1
     return sheet.render()
 

@@ -17,7 +17,7 @@ T {comparator} 1400 -700 0 0 0.3 0.3 {}
 T {lvt pair 4/4, loads 1/8: low load gm keeps their offset small at the input} 1400 -660 0 0 0.3 0.3 {}
 T {inverters to the injector gate} 1960 -700 0 0 0.3 0.3 {}
 T {injector} 2520 -480 0 0 0.3 0.3 {}
-T {0.42/10 limits the kick; held off at VGS = 0} 2520 -120 0 0 0.3 0.3 {}
+T {0.42/10 holds the final approach gentle; both injectors held off at VGS = 0} 2520 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=EN}
@@ -171,3 +171,56 @@ C {lab_pin.sym} 2540 -230 0 1 {name=l93 lab=GI}
 N 2540 -200 2620 -200 {lab=VSS}
 C {lab_pin.sym} 2620 -200 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 2540 -170 0 1 {name=l95 lab=VSS}
+T {strong injector} 2800 -780 0 0 0.3 0.3 {}
+T {while MSD, a 1/16 copy of a mirror unit, carries less than NS: G far above its final value} 2800 -740 0 0 0.3 0.3 {}
+T {then MI alone pulls G until the comparator releases} 2800 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -600 0 0 {name=MSD W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2780 -600 0 0 {name=l100 lab=G}
+C {lab_pin.sym} 2820 -630 0 1 {name=l104 lab=VDD}
+N 2820 -600 2900 -600 {lab=VDD}
+C {lab_pin.sym} 2900 -600 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 2820 -570 0 1 {name=l105 lab=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -400 0 0 {name=MSS W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 -400 0 0 {name=l106 lab=NS}
+C {lab_pin.sym} 2820 -430 0 1 {name=l107 lab=X}
+N 2820 -400 2900 -400 {lab=VSS}
+C {lab_pin.sym} 2900 -400 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 2820 -370 0 1 {name=l109 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=MSXD W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 -200 0 0 {name=l110 lab=ENB}
+C {lab_pin.sym} 2820 -230 0 1 {name=l111 lab=X}
+N 2820 -200 2900 -200 {lab=VSS}
+C {lab_pin.sym} 2900 -200 0 1 {name=l112 lab=VSS}
+C {lab_pin.sym} 2820 -170 0 1 {name=l113 lab=VSS}
+T {SX = SU and not X} 3080 -660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 -600 0 0 {name=MSP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 -600 0 0 {name=l114 lab=OB}
+C {lab_pin.sym} 3100 -630 0 1 {name=l118 lab=VDD}
+N 3100 -600 3180 -600 {lab=VDD}
+C {lab_pin.sym} 3180 -600 0 1 {name=l116 lab=VDD}
+C {lab_pin.sym} 3100 -570 0 1 {name=l119 lab=SP}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 -400 0 0 {name=MSP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 -400 0 0 {name=l120 lab=X}
+C {lab_pin.sym} 3100 -430 0 1 {name=l124 lab=SP}
+N 3100 -400 3180 -400 {lab=VDD}
+C {lab_pin.sym} 3180 -400 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 3100 -370 0 1 {name=l125 lab=SX}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 -400 0 0 {name=MSN1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3340 -400 0 0 {name=l126 lab=OB}
+C {lab_pin.sym} 3380 -430 0 1 {name=l127 lab=SX}
+N 3380 -400 3460 -400 {lab=VSS}
+C {lab_pin.sym} 3460 -400 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 3380 -370 0 1 {name=l129 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 -200 0 0 {name=MSN2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3340 -200 0 0 {name=l130 lab=X}
+C {lab_pin.sym} 3380 -230 0 1 {name=l131 lab=SX}
+N 3380 -200 3460 -200 {lab=VSS}
+C {lab_pin.sym} 3460 -200 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 3380 -170 0 1 {name=l133 lab=VSS}
+T {1/1 sinks 10 to 40 uA from G} 3640 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 -400 0 0 {name=MIS W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -400 0 0 {name=l134 lab=SX}
+C {lab_pin.sym} 3660 -430 0 1 {name=l135 lab=GI}
+N 3660 -400 3740 -400 {lab=VSS}
+C {lab_pin.sym} 3740 -400 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 3660 -370 0 1 {name=l137 lab=VSS}
