@@ -11,7 +11,8 @@ import numpy as np
 SUPPLY_LOW = 1.5
 SUPPLY_HIGH = 1.95
 AC_FREQUENCY = 1e6
-LIMITS = {"dc_db": "min", "ac_1mhz_db": "min", "tap_shift_uv": "max"}
+BAND = (1e3, 1e6)
+LIMITS = {"dc_db": "min", "ac_1mhz_db": "min", "ac_min_db": "min", "tap_shift_uv": "max"}
 
 
 def rejection_db(ac):
@@ -29,9 +30,9 @@ def measure(dc, ac):
     sweep = sweep_window(dc, "v-sweep", SUPPLY_LOW, SUPPLY_HIGH)
     frequency = ac["frequency"]
     check_increasing(frequency, "frequency")
-    tolerance = 1e-6 * AC_FREQUENCY
-    if frequency[0] > AC_FREQUENCY + tolerance or frequency[-1] < AC_FREQUENCY - tolerance:
-        raise DataError(f"frequency runs {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, it must include 1 MHz")
+    tolerance = 1e-6
+    if frequency[0] > BAND[0] * (1 + tolerance) or frequency[-1] < BAND[1] * (1 - tolerance):
+        raise DataError(f"frequency runs {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, it must cover 1 kHz to 1 MHz")
     vref = sweep["vref"]
 
     try:
@@ -45,13 +46,18 @@ def measure(dc, ac):
         raise DataError("VREF is exactly flat over the supply sweep, the rejection is unbounded")
     supply_span = sweep["v-sweep"].max() - sweep["v-sweep"].min()
 
-    query = np.clip(np.log10(AC_FREQUENCY), np.log10(frequency[0]), np.log10(frequency[-1]))
-    ac_db = float(np.interp(query, np.log10(frequency), rejection_db(ac)))
+    rejection = rejection_db(ac)
+    ac_db = float(np.interp(np.log10(AC_FREQUENCY), np.log10(frequency), rejection))
+    # the least rejection over the band, its edges interpolated
+    inside = (frequency > BAND[0]) & (frequency < BAND[1])
+    edges = np.interp(np.log10(BAND), np.log10(frequency), rejection)
+    band_db = float(min(edges.min(), rejection[inside].min(initial=np.inf)))
 
     tap = sweep["tap"]
     figures = {
         "dc_db": float(20 * np.log10(supply_span / vref_span)),
         "ac_1mhz_db": ac_db,
+        "ac_min_db": band_db,
         "tap_shift_uv": float((tap.max() - tap.min()) * 1e6),
         "vref_min_v": float(vref.min()),
         "vref_max_v": float(vref.max()),

@@ -82,3 +82,22 @@ def test_ranges_must_be_covered(scripts):
         scripts.psrr.measure(data, ac_record(0.01))
     with pytest.raises(DataError, match="1 MHz"):
         scripts.psrr.measure(dc_record(0.5 + 1e-4 * SUPPLY), ac_record(0.01, np.logspace(0, 5, 11)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_rejection_over_the_band_is_the_worst_point(scripts, order):
+    frequency = np.logspace(2, 8, 61)
+    gain = np.full(frequency.size, 0.001 + 0j)
+    inside = np.flatnonzero((frequency > 1e3) & (frequency < 1e6))
+    worst = inside[::order][:2]
+    gain[worst[0]] = 0.05
+    gain[worst[1]] = 0.02
+    figures, _ = scripts.psrr.measure(dc_record(0.5 + 1e-4 * SUPPLY), ac_record(gain, frequency))
+    assert figures["ac_min_db"] == pytest.approx(-20 * np.log10(0.05), abs=1e-9)
+
+
+def test_least_rejection_ignores_points_outside_the_band(scripts):
+    frequency = np.logspace(2, 8, 61)
+    gain = np.where((frequency < 1e3) | (frequency > 1e6), 0.5, 0.001) + 0j
+    figures, _ = scripts.psrr.measure(dc_record(0.5 + 1e-4 * SUPPLY), ac_record(gain, frequency))
+    assert figures["ac_min_db"] == pytest.approx(60.0, abs=0.01)
