@@ -24,10 +24,10 @@ er sense_r 0 xdut.xloops.xsu.r 0 1
 edr sense_dr 0 xdut.xloops.xsu.dr 0 1
 ect sense_ct 0 xdut.xloops.xsu.ct 0 1
 evdd sense_vdd 0 vdd 0 1
-xsense_mi sense_gi sense_su 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense_mi sense_gi sense_su 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_mis sense_gi sense_sx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_ms9 sense_dr sense_r sense_ct 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsense_ms11 sense_dr sense_dr sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_ms9 sense_dr sense_r sense_ct 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsense_ms11 sense_dr sense_dr sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 
 .control
 save v(vdd) v(en) v(vref) v(xdut.xloops.xsu.su) i(vsup) v(xdut.xloops.a) v(xdut.xloops.xsu.r)

@@ -1,4 +1,4 @@
-"""Render the drawn core to a PNG with the kit's layer colours."""
+"""Render a drawn leaf to a PNG with the kit's layer colours."""
 
 import os
 import sys

@@ -28,8 +28,8 @@ CELLS = {
     "tacref_rout": {
         "ports": ["VREF", "VSS"],
         "strings": [("ROUT", 20, "VREF", "VSS")],
-        # the kit's mim cell stops at 30 um a side, so the 8.8 pF filter is nine 22 um units
-        "capacitors": [("CF", 22, 22, "VREF", "VSS", 9)],
+        # the kit's mim cell stops at 30 um a side, so the 10.5 pF filter is nine 24 um units
+        "capacitors": [("CF", 24, 24, "VREF", "VSS", 9)],
     },
 }
 
@@ -124,7 +124,7 @@ def draw(cell):
 
     for name, width, length, top, bottom, units in cell.get("capacitors", []):
         sheet.text(column * COLUMN_PITCH, TOP - 90, f"{name}, {units} x {width} x {length} um mim")
-        sheet.text(column * COLUMN_PITCH, TOP - 60, "with Rout a pole near 0.16 MHz, bottom plate on VSS", 0.2)
+        sheet.text(column * COLUMN_PITCH, TOP - 60, "with Rout a pole near 0.14 MHz, bottom plate on VSS", 0.2)
         for index in range(units):
             sheet.capacitor(column * COLUMN_PITCH, TOP + index * UNIT_PITCH * 2, f"{name}_{index}", width, length,
                             top, bottom)

@@ -14,10 +14,10 @@ T {replica is one pnp unit, as Q1} 840 -660 0 0 0.3 0.3 {}
 T {hysteresis: 1/10 unit more while injecting} 1080 -320 0 0 0.3 0.3 {}
 T {switched at its source to keep the leak off R at 125 C} 1080 -280 0 0 0.3 0.3 {}
 T {comparator} 1400 -700 0 0 0.3 0.3 {}
-T {lvt pair 4/4, loads 1/8: low load gm keeps their offset small at the input} 1400 -660 0 0 0.3 0.3 {}
+T {lvt pair 4/4, loads 1/8, two fingers each to interleave them: low load gm keeps their offset small} 1400 -660 0 0 0.3 0.3 {}
 T {inverters to the injector gate} 1960 -700 0 0 0.3 0.3 {}
 T {injector} 2520 -480 0 0 0.3 0.3 {}
-T {0.42/10 holds the final approach gentle; both injectors held off at VGS = 0} 2520 -120 0 0 0.3 0.3 {}
+T {0.42/14 holds the final approach gentle; both injectors held off at VGS = 0} 2520 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=EN}
@@ -105,25 +105,25 @@ C {lab_pin.sym} 1140 -430 0 1 {name=l49 lab=RH}
 N 1140 -400 1220 -400 {lab=VDD}
 C {lab_pin.sym} 1220 -400 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 1140 -370 0 1 {name=l51 lab=R}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=MS11 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=MS11 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -600 0 0 {name=l52 lab=DR}
 C {lab_pin.sym} 1420 -630 0 1 {name=l53 lab=VDD}
 N 1420 -600 1500 -600 {lab=VDD}
 C {lab_pin.sym} 1500 -600 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 1420 -570 0 1 {name=l55 lab=DR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -600 0 0 {name=MS12 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -600 0 0 {name=MS12 W=1 L=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 -600 0 0 {name=l56 lab=DR}
 C {lab_pin.sym} 1700 -630 0 1 {name=l57 lab=VDD}
 N 1700 -600 1780 -600 {lab=VDD}
 C {lab_pin.sym} 1780 -600 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 1700 -570 0 1 {name=l59 lab=O}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -400 0 0 {name=MS9 W=4 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -400 0 0 {name=MS9 W=4 L=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=l60 lab=R}
 C {lab_pin.sym} 1420 -430 0 1 {name=l61 lab=DR}
 N 1420 -400 1500 -400 {lab=VSS}
 C {lab_pin.sym} 1500 -400 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1420 -370 0 1 {name=l63 lab=CT}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -400 0 0 {name=MS10 W=4 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -400 0 0 {name=MS10 W=4 L=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 -400 0 0 {name=l64 lab=A}
 C {lab_pin.sym} 1700 -430 0 1 {name=l65 lab=O}
 N 1700 -400 1780 -400 {lab=VSS}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 2540 -430 0 1 {name=l89 lab=G}
 N 2540 -400 2620 -400 {lab=VSS}
 C {lab_pin.sym} 2620 -400 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 2540 -370 0 1 {name=l91 lab=GI}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 -200 0 0 {name=MI W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -200 0 0 {name=MI W=0.42 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 -200 0 0 {name=l92 lab=SU}
 C {lab_pin.sym} 2540 -230 0 1 {name=l93 lab=GI}
 N 2540 -200 2620 -200 {lab=VSS}
