@@ -10,7 +10,7 @@ xdut vdd 0 en range vref iout tacref
 cvref vref 0 1p
 vout iout 0 0.5
 
-.nodeset v(xdut.xloops.a)=0.7 v(xdut.xloops.b)=0.7
+.nodeset v(xdut.xloops.a)=0.7 v(xdut.xloops.b)=0.7 v(xdut.g)={vdd-0.8} v(xdut.xloops.xsu.su)=0
 
 * saturation sense: a copy of each checked device, outside the IP, biased by buffers from the core's nets
 * so that its vds and vdsat are read by name on the schematic and on the extracted core alike
@@ -45,26 +45,54 @@ save v(vref) v(vdd) v(xdut.xloops.xcore.d1)
 + @m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + i(vout)
-dc vout 0.2 0.9 0.01
 
-* output current and the branch it copies
-let iout = i(vout)
-let ibranch = @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] + @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
-let vref = v(vref)
-let vfix = v(vdd) - v(xdut.xloops.xcore.d1)
-
-* saturation margins of the replication amplifier, the output cascode and the output unit
-let margin_ma1 = abs(@m.xsense_ma1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma1.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ma2 = abs(@m.xsense_ma2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma2.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ma4 = abs(@m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_ma5 = abs(@m.xsense_ma5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma5.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ma6 = abs(@m.xsense_ma6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_ma6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_ma7 = abs(@m.xsense_ma7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma7.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mc4 = abs(@m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_mp4 = abs(@m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-
+* operating points over the output node, one at a time from the node sets, since a dc sweep keeps the
+* wrong point that ngspice's short fallback leaves on the drawn amplifier (see the tc deck). A
+* configuration may set copy_step in its init lines: the resistance-extracted core needs gmin stepping
+* at every point, and its copy error moves by under 0.0001% of IOUT over the node
+set step = 0.01
+if $?copy_step
+  set step = $copy_step
+end
 set wr_singlescale
 set wr_vecnames
-wrdata copy.dat iout ibranch vref vfix margin_ma1 margin_ma2 margin_ma4 margin_ma5 margin_ma6 margin_ma7 margin_mc4 margin_mp4
+optran 1 1 1 100n 200u 0
+let points = floor(0.7 / $step + 0.5) + 1
+set points = "$&points"
+set index = 0
+repeat $points
+  let level = 0.2 + $step * $index
+  set level = "$&level"
+  alter vout dc = $level
+  op
+
+  * output current and the branch it copies
+  let iout = i(vout)
+  let ibranch = @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] + @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
+  let vref = v(vref)
+  let vfix = v(vdd) - v(xdut.xloops.xcore.d1)
+
+  * saturation margins of the replication amplifier, the output cascode and the output unit
+  let margin_ma1 = abs(@m.xsense_ma1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma1.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_ma2 = abs(@m.xsense_ma2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma2.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_ma4 = abs(@m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin_ma5 = abs(@m.xsense_ma5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma5.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_ma6 = abs(@m.xsense_ma6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_ma6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin_ma7 = abs(@m.xsense_ma7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense_ma7.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_mc4 = abs(@m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_mc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin_mp4 = abs(@m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_mp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+
+  set point = $curplot
+  setplot new
+  let output = $level
+  foreach name iout ibranch vref vfix margin_ma1 margin_ma2 margin_ma4 margin_ma5 margin_ma6 margin_ma7 margin_mc4 margin_mp4
+    let $name = {$point}.$name
+  end
+  wrdata copy.dat iout ibranch vref vfix margin_ma1 margin_ma2 margin_ma4 margin_ma5 margin_ma6 margin_ma7 margin_mc4 margin_mp4
+  set appendwrite
+  unset wr_vecnames
+  let next = $index + 1
+  set index = "$&next"
+end
 .endc
 .end

@@ -14,7 +14,7 @@ vload iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 hload iout_noise 0 vload 1
 
-.nodeset v(xdut.xloops.a)=0.7 v(xdut.xloops.b)=0.7
+.nodeset v(xdut.xloops.a)=0.7 v(xdut.xloops.b)=0.7 v(xdut.g)={vdd-0.8} v(xdut.xloops.xsu.su)=0
 
 .control
 * klu gives poly resistors no noise

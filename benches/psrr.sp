@@ -10,18 +10,38 @@ xdut vdd 0 en range vref iout tacref
 cvref vref 0 1p
 xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 
-.nodeset v(xdut.xloops.a)=0.7 v(xdut.xloops.b)=0.7
+.nodeset v(xdut.xloops.a)=0.7 v(xdut.xloops.b)=0.7 v(xdut.g)={vdd-0.8} v(xdut.xloops.xsu.su)=0
 
 .control
 save v(vref) v(vdd) v(xdut.xloops.ta) v(xdut.xloops.tb)
-
-* dc sweep of the supply
-dc vsup 1.5 1.95 0.01
-let vref = v(vref)
-let tap = v(xdut.xloops.ta) - v(xdut.xloops.tb)
 set wr_singlescale
 set wr_vecnames
-wrdata psrr_dc.dat vref tap
+
+* operating points over the supply, one at a time from the node sets: as in the tc deck, the drawn
+* amplifier's fingers defeat newton, and a dc sweep keeps the wrong point that the short fallback leaves
+optran 1 1 1 100n 200u 0
+let nominal = @vsup[dc]
+set nominal = "$&nominal"
+set index = 0
+repeat 46
+  let level = 1.5 + 0.01 * $index
+  set level = "$&level"
+  alter vsup dc = $level
+  op
+  set point = $curplot
+  setplot new
+  let supply = $level
+  let vref = {$point}.v(vref)
+  let tap = {$point}.v(xdut.xloops.ta) - {$point}.v(xdut.xloops.tb)
+  wrdata psrr_dc.dat vref tap
+  set appendwrite
+  unset wr_vecnames
+  let next = $index + 1
+  set index = "$&next"
+end
+unset appendwrite
+set wr_vecnames
+alter vsup dc = $nominal
 
 * small signal at the corner supply
 op

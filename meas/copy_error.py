@@ -9,7 +9,7 @@ from spicedata import (DataError, OffWorkingPoint, check_working_point, data_pat
 
 import numpy as np
 
-SCALE = "v-sweep"
+SCALE = "output"
 OUTPUT_LOW = 0.2
 OUTPUT_HIGH = 0.9
 RATIOS = {0: 1.0, 1: 4.0}

@@ -25,9 +25,9 @@ def rejection_db(ac):
 
 
 def measure(dc, ac):
-    require(dc, "v-sweep", "vref", "tap")
+    require(dc, "supply", "vref", "tap")
     require(ac, "frequency", "vref_re", "vref_im", "vdd_re", "vdd_im", "vref_op")
-    sweep = sweep_window(dc, "v-sweep", SUPPLY_LOW, SUPPLY_HIGH)
+    sweep = sweep_window(dc, "supply", SUPPLY_LOW, SUPPLY_HIGH)
     frequency = ac["frequency"]
     check_increasing(frequency, "frequency")
     tolerance = 1e-6
@@ -36,7 +36,7 @@ def measure(dc, ac):
     vref = sweep["vref"]
 
     try:
-        check_working_point(vref, scale=sweep["v-sweep"])
+        check_working_point(vref, scale=sweep["supply"])
         check_working_point(ac["vref_op"])
     except OffWorkingPoint as reason:
         return off_working_point(LIMITS, vref, reason)
@@ -44,7 +44,7 @@ def measure(dc, ac):
     vref_span = vref.max() - vref.min()
     if vref_span == 0:
         raise DataError("VREF is exactly flat over the supply sweep, the rejection is unbounded")
-    supply_span = sweep["v-sweep"].max() - sweep["v-sweep"].min()
+    supply_span = sweep["supply"].max() - sweep["supply"].min()
 
     rejection = rejection_db(ac)
     ac_db = float(np.interp(np.log10(AC_FREQUENCY), np.log10(frequency), rejection))

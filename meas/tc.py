@@ -8,7 +8,7 @@ from spicedata import (OffWorkingPoint, box_tc_ppm, check_working_point, data_pa
 
 import numpy as np
 
-SCALE = "temp-sweep"
+SCALE = "temperature"
 TEMPERATURE_LOW = -40.0
 TEMPERATURE_HIGH = 125.0
 LIMITS = {"vref_tc_ppm": "max", "ota1_tail_margin_v": "min"}

@@ -220,7 +220,7 @@ def main():
     require(behaviour, "vref")
     require(transistors, "vref")
     if not (np.array_equal(temp_c, temperature_grid(behaviour))
-            and np.array_equal(temp_c, temperature_grid(transistors))):
+            and np.array_equal(temp_c, temperature_grid(transistors, "temperature"))):
         raise BenchError("the model and the transistors ran on different temperature grids")
     check_working_point(transistors["vref"], scale=temp_c)
     vref_model, vref_transistors = behaviour["vref"], transistors["vref"]

@@ -9,7 +9,7 @@ OUTPUT = np.linspace(0.2, 0.9, 8)
 def record(error, ratio, **margins):
     branch = np.full(OUTPUT.size, 5e-6)
     data = {
-        "v-sweep": OUTPUT,
+        "output": OUTPUT,
         "iout": ratio * branch * (1 + np.asarray(error, dtype=float)),
         "ibranch": branch,
         "vref": np.full(OUTPUT.size, 0.5),
@@ -57,7 +57,7 @@ def test_no_margin_vectors_is_an_error(scripts):
 
 def test_sweep_must_reach_the_top(scripts):
     data = record(np.zeros(OUTPUT.size), 1.0)
-    data["v-sweep"] = np.linspace(0.2, 0.8, OUTPUT.size)
+    data["output"] = np.linspace(0.2, 0.8, OUTPUT.size)
     with pytest.raises(DataError, match="cover"):
         scripts.copy_error.measure(data, 0)
 

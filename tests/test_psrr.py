@@ -9,7 +9,7 @@ FREQUENCY = np.logspace(0, 8, 33)
 
 def dc_record(vref, tap=None):
     return {
-        "v-sweep": SUPPLY,
+        "supply": SUPPLY,
         "vref": np.asarray(vref, dtype=float),
         "tap": np.zeros(SUPPLY.size) if tap is None else np.asarray(tap, dtype=float),
     }
@@ -77,7 +77,7 @@ def test_operating_point_of_the_ac_run_is_checked(scripts):
 
 def test_ranges_must_be_covered(scripts):
     data = dc_record(0.5 + 1e-4 * SUPPLY)
-    data["v-sweep"] = np.linspace(1.5, 1.9, SUPPLY.size)
+    data["supply"] = np.linspace(1.5, 1.9, SUPPLY.size)
     with pytest.raises(DataError, match="cover"):
         scripts.psrr.measure(data, ac_record(0.01))
     with pytest.raises(DataError, match="1 MHz"):

@@ -7,7 +7,7 @@ from spicedata import DataError
 def sweep(temperature, vref, tail=0.4, tail_vdsat=0.1):
     temperature = np.asarray(temperature, dtype=float)
     return {
-        "temp-sweep": temperature,
+        "temperature": temperature,
         "vref": np.asarray(vref, dtype=float),
         "tail": np.broadcast_to(np.asarray(tail, dtype=float), temperature.shape),
         "tail_vdsat": np.broadcast_to(np.asarray(tail_vdsat, dtype=float), temperature.shape),
