@@ -12,8 +12,8 @@ xrout VREF VSS tacref_rout
 xbias VDD VSS EN G VCP NB tacref_bias
 xsu VDD VSS EN G A tacref_startup
 
-* estimated loads of the routing between the blocks, about 0.2 fF/um over a 150 um span, because only
-* tacref_core is drawn and its own wiring comes from its extraction
+* estimated loads of the routing between the leaves, about 0.2 fF/um over a 150 um span; each drawn
+* leaf's own wiring comes from its extraction, and the straps between them are not drawn yet
 cwire_g G VSS 60f
 cwire_vcp VCP VSS 30f
 cwire_nb NB VSS 40f
