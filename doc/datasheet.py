@@ -1,6 +1,7 @@
 import argparse
 import csv
 import fnmatch
+import hashlib
 import json
 import math
 import os
@@ -19,6 +20,7 @@ sys.path.append(str(ROOT / "meas"))
 from spicedata import DataError, check_increasing, read_wrdata, require, sweep_window
 import copy_error
 import func as func_bench
+import noise as noise_bench
 import psrr as psrr_bench
 import tc as tc_bench
 
@@ -27,16 +29,18 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from PIL import Image
 
-CONFIGURATIONS = ["tacref", "pex", "core"]
-REQUIRED = "tacref"
-PLOT_LIMIT = 300 * 1024
-CORE_PICTURE = ROOT / "doc" / "tacref_core.png"
+CONFIGURATIONS = ["tacref", "pex", "core", "ota", "rout", "bias", "startup"]
+MAIN = "tacref"
+PLOT_LIMIT = 100 * 1024
+PICTURES = ROOT / "doc"
 TOP_NETLIST = ROOT / "spice" / "tacref.spice"
 PARASITICS = {"c": ("C", "capacitance"), "rc": ("RC", "resistance and capacitance")}
 RANGE_CURRENT = {0: "5 uA", 1: "20 uA"}
 COLOURS = ["tab:green", "tab:blue", "tab:red", "tab:purple", "tab:orange"]
 DATE_KEYS = ["date", "started", "finished", "time", "timestamp"]
+STRETCH_NOTE = re.compile(r"stretch row (\S+), (met|missed) [^:]*: (.*)$")
 
 PINS = [
     ("VDD", "supply", "positive supply"),
@@ -118,38 +122,53 @@ def load_configuration(name):
     return configuration
 
 
+def cell_entry(configuration, name):
+    return next((cell for cell in configuration.get("cell", []) if cell["name"] == name), {})
+
+
+def layout_of(configuration, name):
+    layout = cell_entry(configuration, name).get("layout", configuration["library"].get("layout"))
+    return layout.replace("{cell}", name) if layout else None
+
+
 def extracted_cells(configuration):
     library = configuration["library"]
-    own = {cell["name"]: cell for cell in configuration.get("cell", [])}
     extracted = {}
     for name in library.get("cells", []):
-        entry = own.get(name, {})
-        if entry.get("layout", library.get("layout")):
-            parasitics = entry.get("parasitics", library.get("parasitics"))
-            if parasitics not in PARASITICS:
-                raise DatasheetError(f"{name} has a layout but parasitics {parasitics!r}, not c or rc")
-            extracted[name] = parasitics
+        if not layout_of(configuration, name):
+            continue
+        # signoff extracts capacitance alone where neither the cell nor the library names parasitics
+        parasitics = cell_entry(configuration, name).get("parasitics", library.get("parasitics")) or "c"
+        if parasitics not in PARASITICS:
+            raise DatasheetError(f"{name} has a layout but parasitics {parasitics!r}, not c or rc")
+        extracted[name] = parasitics
     return extracted
 
 
+def extracted_groups(configuration):
+    groups = {}
+    for name, kind in extracted_cells(configuration).items():
+        groups.setdefault(kind, []).append(name)
+    return groups
+
+
 def netlist_label(configuration):
-    extracted = extracted_cells(configuration)
-    if not extracted:
+    groups = extracted_groups(configuration)
+    if not groups:
         return "schematic"
-    names = ["core" if name == "tacref_core" else name for name in extracted]
-    return ", ".join(f"extracted {name} ({PARASITICS[kind][0]})" for name, kind in zip(names, extracted.values()))
+    return "extracted " + ", ".join(f"{words(names)} ({PARASITICS[kind][0]})" for kind, names in groups.items())
 
 
 def netlist_words(configuration):
     cells = configuration["library"]["cells"]
-    extracted = extracted_cells(configuration)
-    if len(cells) == 1 and extracted:
-        return f"{cells[0]} alone, from its layout extracted with {PARASITICS[extracted[cells[0]]][1]}"
-    drawn = [f"{name} from its layout extracted with {PARASITICS[kind][1]}" for name, kind in extracted.items()]
-    plain = [name for name in cells if name not in extracted]
-    if not plain:
-        return " and ".join(drawn)
-    return ", ".join(drawn + [f"{words(plain)} from their schematics"])
+    groups = extracted_groups(configuration)
+    if len(cells) == 1 and groups:
+        return f"{cells[0]} alone, from its layout extracted with {PARASITICS[next(iter(groups))][1]}"
+    parts = [f"{words(names)} extracted with {PARASITICS[kind][1]}" for kind, names in groups.items()]
+    plain = [name for name in cells if name not in extracted_cells(configuration)]
+    if plain:
+        parts.append(f"{words(plain)} from {'its schematic' if len(plain) == 1 else 'their schematics'}")
+    return ", ".join(parts)
 
 
 def row_source(spec, configuration, label):
@@ -195,9 +214,7 @@ def pending_reason(pending, configuration, check, item):
 def load_report(build, name):
     path = build / name / "report.json"
     if not path.exists():
-        if name == REQUIRED:
-            raise DatasheetError(f"{shown(path)}: no such file; signoff run signoff/{name}.toml makes it")
-        return None
+        raise DatasheetError(f"{shown(path)}: no such file; signoff run signoff/{name}.toml makes it")
     try:
         report = json.loads(path.read_text())
         verdict = report["verdict"]
@@ -252,12 +269,19 @@ def report_rows(report, configuration):
     # stretch rows are not spec items; signoff prints each as a note with its value and worst corner
     rows = {item["name"]: dict(item) for item in report["checks"]["spec"]["items"]}
     for note in report["checks"]["spec"].get("notes", []):
-        match = re.match(r"stretch row (\S+), (met|missed) [^:]*: (.*)$", note)
+        match = STRETCH_NOTE.match(note)
         if match:
             rows[match.group(1)] = {"name": match.group(1), "status": "pass" if match.group(2) == "met" else "fail",
                                     "text": match.group(3)}
     order = [spec["name"] for spec in configuration["spec"]]
     return sorted((row for row in rows.values() if row["name"] in order), key=lambda row: order.index(row["name"]))
+
+
+def spec_notes(report, configuration):
+    # signoff repeats each row's reason as a note, and the table already gives the stretch rows
+    reasons = {f"{spec['name']}: {spec['reason']}" for spec in configuration["spec"] if "reason" in spec}
+    return [note for note in report["checks"]["spec"].get("notes", [])
+            if note not in reasons and not STRETCH_NOTE.match(note)]
 
 
 def unconfigured_items(report, configuration):
@@ -365,14 +389,19 @@ def with_unit(value, unit):
     return f"{match.group(1)} {prefix}{unit}"
 
 
-def deck_loads(path):
-    text = path.read_text()
-    vdd, control, vref, iout = set(), set(), set(), set()
-    sweep = re.search(r"^dc\s+vout\s+(\S+)\s+(\S+)", text, re.MULTILINE)
-    for line in text.splitlines():
+def deck_loads(path, held=None):
+    elements = []
+    for line in path.read_text().splitlines():
         tokens = line.lower().split()
-        if len(tokens) < 4 or line.startswith(("*", "+", ".")):
-            continue
+        if len(tokens) >= 4 and not line.startswith(("*", "+", ".")):
+            elements.append(tokens)
+
+    # a 0 V source out of IOUT is a current probe, and the load sits behind it
+    loaded = {"iout"} | {tokens[2] for tokens in elements
+                         if tokens[0][0] == "v" and tokens[1] == "iout" and tokens[3:] == ["0"]}
+
+    vdd, control, vref, iout = set(), set(), set(), set()
+    for tokens in elements:
         kind, nodes = tokens[0][0], tokens[1:3]
         if kind == "r" and nodes[1].endswith("vdd"):
             vdd.add(with_unit(tokens[3], "ohm"))
@@ -380,12 +409,14 @@ def deck_loads(path):
             control.add(with_unit(tokens[3], "ohm"))
         elif kind == "c" and nodes[0].endswith("vref") and nodes[1] == "0":
             vref.add(with_unit(tokens[3], "F"))
-        elif kind == "x" and nodes[0].endswith("iout") and nodes[0] == nodes[1]:
+        elif kind == "x" and nodes[0] == nodes[1] and (nodes[0] in loaded or nodes[0].endswith("iout")):
             model = tokens[5].replace("sky130_fd_pr__", "")
             size = dict(token.split("=") for token in tokens[6:] if "=" in token)
             iout.add(f"{model} diode, W/L {size['w']}/{size['l']} um")
-        elif kind == "v" and nodes[0] == "iout" and sweep:
-            iout.add(f"held at {sweep.group(1)} to {sweep.group(2)} V")
+        elif kind == "v" and nodes[0] == "iout" and tokens[3:] != ["0"]:
+            if held is None:
+                raise DatasheetError(f"{shown(path)} holds IOUT with {tokens[0]}, and no run of it was read")
+            iout.add(f"held at {held[0]:g} to {held[1]:g} V")
     for what, found in (("VDD source", vdd), ("VREF load", vref), ("IOUT load", iout)):
         if not found:
             raise DatasheetError(f"{shown(path)}: no {what} found")
@@ -429,7 +460,7 @@ def spec_of(configuration, row):
 def read_model(build, corners):
     curves = {}
     for corner in corners:
-        path = run_path(build, REQUIRED, "model", corner, "model.dat")
+        path = run_path(build, MAIN, "model", corner, "model.dat")
         if not path.exists():
             raise DatasheetError(f"the model bench data is missing: no {shown(path)}; the model bench is not "
                                  f"built yet (signoff/pending), so the model plot cannot be drawn")
@@ -453,22 +484,24 @@ def read_temperature(build, name, corners):
 
 
 def read_copy(build, corners):
-    curves = {}
+    curves, held = {}, []
     for level, ratio in copy_error.RATIOS.items():
         for corner in corners:
-            path = run_path(build, REQUIRED, "copy", f"{corner}_range_{level}", "copy.dat")
+            path = run_path(build, MAIN, "copy", f"{corner}_range_{level}", "copy.dat")
             data = read_run(path, copy_error.SCALE, "iout", "ibranch")
             with reading(path):
+                check_increasing(data[copy_error.SCALE], copy_error.SCALE)
                 sweep = sweep_window(data, copy_error.SCALE, copy_error.OUTPUT_LOW, copy_error.OUTPUT_HIGH)
                 error = copy_error.copy_error_pct(sweep, ratio)
             curves[level, corner] = (sweep[copy_error.SCALE], error)
-    return curves
+            held += [data[copy_error.SCALE].min(), data[copy_error.SCALE].max()]
+    return curves, (min(held), max(held))
 
 
 def read_rejection(build, corners):
     curves = {}
     for corner in corners:
-        path = run_path(build, REQUIRED, "psrr", corner, "psrr_ac.dat")
+        path = run_path(build, MAIN, "psrr", corner, "psrr_ac.dat")
         data = read_run(path, "frequency", "vref_re", "vref_im", "vdd_re", "vdd_im")
         with reading(path):
             check_increasing(data["frequency"], "frequency")
@@ -476,11 +509,23 @@ def read_rejection(build, corners):
     return curves
 
 
+def read_noise(build, corners):
+    curves = {}
+    for corner in corners:
+        path = run_path(build, MAIN, "noise", corner, "noise_vref.dat")
+        data = read_run(path)
+        with reading(path):
+            frequency, density = noise_bench.spectrum(data, "vref_density")
+            noise_bench.covers(frequency, *noise_bench.VREF_BAND, "the spectrum")
+        curves[corner] = (frequency, density * 1e9)
+    return curves
+
+
 def read_startup(build, corners, temperatures):
     curves = {}
     for corner in corners:
         for temperature in temperatures:
-            path = run_path(build, REQUIRED, "startup", f"{corner}_temp_{temperature:g}", "startup.dat")
+            path = run_path(build, MAIN, "startup", f"{corner}_temp_{temperature:g}", "startup.dat")
             data = read_run(path, "time", "vdd", "en", "vref", "iout")
             with reading(path):
                 check_increasing(data["time"], "time", strict=False)
@@ -491,7 +536,7 @@ def read_startup(build, corners, temperatures):
 def read_spread(build, corner, samples):
     vref = []
     for sample in range(1, samples + 1):
-        path = run_path(build, REQUIRED, "func", f"{corner}_sample_{sample}", "func.dat")
+        path = run_path(build, MAIN, "func", f"{corner}_sample_{sample}", "func.dat")
         data = read_run(path)
         with reading(path):
             figures, notes = func_bench.measure(data, None)
@@ -517,14 +562,12 @@ def finish_pair(upper, lower, upper_label, lower_label, x_label, columns):
     upper.legend(fontsize=7, ncol=columns)
 
 
-def plot_temperature(corners, extracted, resistive):
+def plot_temperature(corners, runs):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for corner in corners:
-        temperature, vref = extracted[corner]
-        axes.plot(temperature, vref, color=colour(corners, corner), label=f"{corner}, C")
-        if resistive:
-            temperature, vref = resistive[corner]
-            axes.plot(temperature, vref, color=colour(corners, corner), linestyle="--", label=f"{corner}, RC")
+        for (name, curves), style in zip(runs.items(), ["-", "--"]):
+            temperature, vref = curves[corner]
+            axes.plot(temperature, vref, color=colour(corners, corner), linestyle=style, label=f"{corner}, {name}")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (V)")
     axes.grid(alpha=0.3)
@@ -546,14 +589,29 @@ def plot_copy(corners, curves):
     return figure
 
 
-def plot_rejection(corners, curves, marker):
+def plot_rejection(corners, curves, marker, band, band_limit):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for corner in corners:
         frequency, rejection = curves[corner]
         axes.semilogx(frequency, rejection, color=colour(corners, corner), label=corner)
     axes.axvline(marker, color="grey", linestyle=":", linewidth=1)
+    axes.hlines(band_limit, *band, color="black", linestyle="--", linewidth=1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("supply rejection of VREF (dB)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    return figure
+
+
+def plot_noise(corners, curves, limits):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner in corners:
+        frequency, density = curves[corner]
+        axes.loglog(frequency, density, color=colour(corners, corner), label=corner)
+    frequency, limit = zip(*limits.values())
+    axes.plot(frequency, limit, marker="v", color="black", linestyle="none", label=f"limits of {words(list(limits))}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VREF noise (nV/rtHz)")
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
     return figure
@@ -605,6 +663,11 @@ def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
+
+    # a palette of 256 colours keeps the antialiased lines and takes the file to about a third
+    with Image.open(path) as image:
+        palette = image.convert("RGB").quantize(256)
+    palette.save(path, optimize=True)
     size = path.stat().st_size
     if size >= PLOT_LIMIT:
         raise DatasheetError(f"{path.name} is {size / 1024:.0f} kB, over the {PLOT_LIMIT // 1024} kB limit")
@@ -613,12 +676,86 @@ def save(figure, path):
 
 # document
 
+def netlist_clause(configuration):
+    groups = list(extracted_groups(configuration).items())
+    if not groups:
+        return "every leaf comes from its schematic"
+    parts = [f"{words(names)} {'is' if len(names) == 1 else 'are'} extracted with {PARASITICS[kind][1]}"
+             for kind, names in groups]
+    extracted = extracted_cells(configuration)
+    plain = [name for name in configuration["library"]["cells"] if name not in extracted]
+    if plain:
+        parts.append(f"{words(plain)} " + ("comes from its schematic" if len(plain) == 1 else
+                                           "come from their schematics"))
+    if len(parts) < 3:
+        return " and ".join(parts)
+    return ", ".join(parts[:-1]) + ", and " + parts[-1]
+
+
+def brief_source(configuration):
+    groups = extracted_groups(configuration)
+    if not groups:
+        return "schematic"
+    if len(groups) == 1:
+        return f"extracted layout ({PARASITICS[next(iter(groups))][0]})"
+    return "extracted layout (" + ", ".join(f"{PARASITICS[kind][0]} for {words(names)}"
+                                            for kind, names in groups.items()) + ")"
+
+
 def configuration_lines(runs):
-    lines = ["| configuration | verdict | netlist |", "|---|---|---|"]
+    lines = ["| configuration | kind | verdict | netlist |", "|---|---|---|---|"]
     for name, (configuration, report) in runs.items():
-        verdict = f"SIGNOFF {report['verdict']}" if report else "no report found"
-        lines.append(f"| signoff/{name}.toml | {verdict} | {netlist_words(configuration)} |")
+        lines.append(f"| signoff/{name}.toml | {configuration.get('kind', 'unknown')} | "
+                     f"SIGNOFF {report['verdict']} | {netlist_words(configuration)} |")
     return lines
+
+
+def verdict_sentence(name, configuration, report, pending):
+    if report["verdict"] == "PASS":
+        return None
+    specs = {spec["name"]: spec for spec in configuration["spec"]}
+    unmet = [row for row in report_rows(report, configuration)
+             if row["status"] != "pass" and not specs[row["name"]].get("stretch")]
+    listed = [row for row in unmet if pending_reason(pending, name, "spec", row["name"])]
+    missed = [row["name"] for row in unmet if row not in listed]
+
+    # signoff marks an item pending only if the list held it when the run was made
+    late = [row["name"] for row in listed if "pending" not in row]
+    held = [row["name"] for row in listed if "pending" in row]
+    checks = [check for check, entry in report["checks"].items()
+              if check != "spec" and entry.get("status") == "fail"]
+    parts = []
+    if missed:
+        parts.append(f"misses {words(missed)}, which signoff/pending does not list")
+    if late:
+        parts.append(f"misses {words(late)}, which signoff/pending has listed as open since the run")
+    if held:
+        parts.append(f"holds {words(held)} open on signoff/pending")
+    if checks:
+        parts.append(f"fails {words(checks)}")
+    if not parts:
+        parts.append("gives no failed row or check")
+    return f"The run of signoff/{name}.toml {words(parts)}. Its verdict is SIGNOFF {report['verdict']}."
+
+
+def changed_inputs(report):
+    changed = []
+    for name, digest in report.get("inputs", {}).items():
+        path = (ROOT / name).resolve()
+        try:
+            current = hashlib.sha256(path.read_bytes()).hexdigest()
+        except FileNotFoundError:
+            current = None
+        if current != digest:
+            changed.append(shown(path))
+    return changed
+
+
+def change_sentence(name, report):
+    changed = changed_inputs(report)
+    if not changed:
+        return None
+    return f"Since the run of signoff/{name}.toml, {words(changed)} {'has' if len(changed) == 1 else 'have'} changed."
 
 
 def condition_lines(configuration):
@@ -640,29 +777,66 @@ def corner_lines(configuration):
     return lines
 
 
-def load_lines(configuration):
+def load_lines(configuration, held):
     lines = ["| testbench | VDD source | EN, RANGE drive | VREF load | IOUT load |", "|---|---|---|---|---|"]
     for bench in configuration.get("bench", []):
         if "deck" not in bench:
             continue
-        loads = deck_loads(ROOT / bench["deck"])
+        loads = deck_loads(ROOT / bench["deck"], held.get(bench["name"]))
         lines.append(f"| {bench['name']} | " + " | ".join(loads) + " |")
     return lines
 
 
 def headline(runs):
-    found = [f"{shown(report['path'])} (SIGNOFF {report['verdict']})" for _, report in runs.values() if report]
-    missing = [f"signoff/{name}.toml" for name, (_, report) in runs.items() if not report]
-    dates = [f"{name} {report_date(report)}" for name, (_, report) in runs.items() if report and report_date(report)]
+    found = [f"{shown(report['path'])} (SIGNOFF {report['verdict']})" for _, report in runs.values()]
+    dates = [f"{name} {report_date(report)}" for name, (_, report) in runs.items() if report_date(report)]
     line = "Generated by doc/datasheet.py from " + words(found) + "."
-    if missing:
-        line += " No report was found for " + words(missing) + "."
     line += (" Dated " + ", ".join(dates) + ".") if dates else " The reports carry no date."
     return line + " Edit the generator, not this file."
 
 
-def write_document(path, runs, pending, pictures, captions):
-    tacref = runs[REQUIRED][0]
+def leaf_size(configuration, report, cell):
+    size = {}
+    for spec in configuration["spec"]:
+        for key in ("width_um", "height_um"):
+            if spec["figure"] == f"{cell}.{key}":
+                size[key] = (spec["name"], report["figures"].get(f"spec.{spec['name']}"))
+    for key in ("width_um", "height_um"):
+        if key not in size or size[key][1] is None:
+            raise DatasheetError(f"{shown(report['path'])} gives no {key} figure of {cell}")
+    return size["width_um"], size["height_um"]
+
+
+def drawn_leaves(runs, output):
+    layouts = {}
+    for configuration, _ in runs.values():
+        for cell in extracted_cells(configuration):
+            layouts.setdefault(cell, layout_of(configuration, cell))
+    leaves = []
+    for cell, layout in layouts.items():
+        own = [name for name, (configuration, _) in runs.items() if configuration["library"]["cells"] == [cell]]
+        if not own:
+            raise DatasheetError(f"{cell} is drawn, but no configuration of {words(CONFIGURATIONS)} holds it alone")
+        configuration, report = runs[own[0]]
+        picture = PICTURES / f"{cell}.png"
+        if not picture.exists():
+            raise DatasheetError(f"{shown(picture)} is missing; make png draws it")
+        size = picture.stat().st_size
+        if size >= PLOT_LIMIT:
+            raise DatasheetError(f"{shown(picture)} is {size / 1024:.0f} kB, over the {PLOT_LIMIT // 1024} kB limit")
+        width, height = leaf_size(configuration, report, cell)
+        caption = (f"The drawn {cell}, rendered by make png from {layout}. It measures {number(width[1])} x "
+                   f"{number(height[1])} um by rows {width[0]} and {height[0]} of signoff run "
+                   f"signoff/{own[0]}.toml, which read the drawn layout.")
+        leaves.append({"cell": cell, "configuration": own[0], "verdict": report["verdict"], "width": width[1],
+                       "height": height[1], "picture": Path(os.path.relpath(picture, output)).as_posix(),
+                       "caption": caption})
+    return leaves
+
+
+def write_document(path, runs, pending, plots, leaves, held):
+    tacref = runs[MAIN][0]
+    pex = runs["pex"][0]
     lines = [headline(runs), "", "# tacref", "",
              DESIGN, "",
              "## Pins", "", "| pin | direction | function |", "|---|---|---|"]
@@ -670,24 +844,29 @@ def write_document(path, runs, pending, pictures, captions):
 
     lines += ["", "## Operating conditions", ""] + condition_lines(tacref)
     lines += ["", "Every row is judged at the corners below, and the testbenches drive and load the IP as "
-              "listed.", ""] + corner_lines(tacref) + [""] + load_lines(tacref)
+              "listed.", ""] + corner_lines(tacref) + [""] + load_lines(tacref, held)
 
     mislabelled = [f"signoff/{name}.toml" for name, (configuration, report) in runs.items()
-                   if report and netlist_label(configuration) != "schematic"
+                   if netlist_label(configuration) != "schematic"
                    and {entry[2] for entries in report["values"].values() for entry in entries} == {"schematic"}]
     intro = ("Each configuration was run whole with `signoff run`, and each row gives the worst value over its "
-             "runs. The source column follows what the configuration simulates, read from its [[cell]] layout "
-             "and parasitics keys, and a row on the pending list is marked open with its reason.")
+             "runs. The source column follows what the configuration simulates, read from its [library] and "
+             "[[cell]] layout and parasitics keys, and a row on the pending list is marked open with its reason.")
     if mislabelled:
-        intro += (f" signoff's own values.csv marks every row of {' and '.join(mislabelled)} \"schematic\" "
-                  "although tacref_core is extracted there, which signoff/pending lists as a tool finding.")
+        intro += (f" signoff's own values.csv marks every row of {words(mislabelled)} \"schematic\" although "
+                  "the drawn leaves are extracted there, which signoff/pending lists as a tool finding.")
     lines += ["", "## Results", "", intro, ""] + configuration_lines(runs)
+    sentences = [verdict_sentence(name, configuration, report, pending)
+                 for name, (configuration, report) in runs.items()]
+    sentences += [change_sentence(name, report) for name, (_, report) in runs.items()]
+    if any(sentences):
+        lines += ["", " ".join(sentence for sentence in sentences if sentence)]
     for name, (configuration, report) in runs.items():
         lines += ["", f"### signoff/{name}.toml", ""]
-        if not report:
-            lines.append(f"No report of signoff/{name}.toml was found, so its rows are not given.")
-            continue
         lines += row_lines(name, configuration, report, report["values"], pending)
+        notes = spec_notes(report, configuration)
+        if notes:
+            lines += ["", "signoff notes on these rows:", ""] + [f"- {note}" for note in notes]
         lines += ["", "The other checks of the same run:", ""] + check_lines(report, configuration)
 
     own = [(key, reason) for key, reason in pending if ":" not in key]
@@ -696,9 +875,27 @@ def write_document(path, runs, pending, pictures, captions):
                   "| item | reason |", "|---|---|"]
         lines += [f"| {key} | {cell_text(reason)} |" for key, reason in own]
 
-    lines += ["", "## Plots", ""]
-    for index, (picture, caption) in enumerate(zip(pictures, captions), 1):
+    lines += ["", "## Plots", "",
+              f"The plots come from signoff run signoff/{MAIN}.toml, in which {netlist_clause(tacref)}. The "
+              f"dashed curves of Figure 1 come from signoff run signoff/pex.toml, in which {netlist_clause(pex)}.",
+              ""]
+    for index, (picture, caption) in enumerate(plots, 1):
         lines += [f"![Figure {index}]({picture})", "", f"Figure {index}. {caption}", ""]
+
+    drawn = [leaf["cell"] for leaf in leaves]
+    plain = [name for name in tacref["library"]["cells"] if name not in drawn]
+    layout = (f"{words(drawn)} are drawn. Each drawn leaf has a configuration of its own, which runs DRC, LVS "
+              "and the extraction on the leaf alone and gives its width and height as rows.")
+    if plain:
+        layout += (f" {words(plain)} {'is' if len(plain) == 1 else 'are'} not drawn, and every configuration "
+                   "simulates its schematic.")
+    lines += ["## Layout", "", layout, "",
+              "| leaf | width | height | configuration | verdict |", "|---|---|---|---|---|"]
+    lines += [f"| {leaf['cell']} | {number(leaf['width'])} um | {number(leaf['height'])} um | "
+              f"signoff/{leaf['configuration']}.toml | SIGNOFF {leaf['verdict']} |" for leaf in leaves]
+    lines.append("")
+    for index, leaf in enumerate(leaves, len(plots) + 1):
+        lines += [f"![Figure {index}]({leaf['picture']})", "", f"Figure {index}. {leaf['caption']}", ""]
     path.write_text("\n".join(lines).rstrip() + "\n")
 
 
@@ -709,22 +906,21 @@ def generate(build, output):
     for name in CONFIGURATIONS:
         configuration = load_configuration(name)
         report = load_report(build, name)
-        if report:
-            report["values"] = load_values(build, name)
-            check_complete(name, configuration, report, report["values"])
+        report["values"] = load_values(build, name)
+        check_complete(name, configuration, report, report["values"])
         runs[name] = (configuration, report)
-    tacref, _ = runs[REQUIRED]
+    tacref, _ = runs[MAIN]
+    pex, _ = runs["pex"]
     corners = corner_names(tacref)
-    if not CORE_PICTURE.exists():
-        raise DatasheetError(f"{shown(CORE_PICTURE)} is missing; make png draws it")
+    leaves = drawn_leaves(runs, output)
 
     # every input is read before anything is written
     model = read_model(build, corners)
-    extracted = read_temperature(build, REQUIRED, corners)
-    pex_configuration, pex_report = runs["pex"]
-    resistive = read_temperature(build, "pex", corner_names(pex_configuration)) if pex_report else None
-    copy = read_copy(build, corners)
+    extracted = read_temperature(build, MAIN, corners)
+    resistive = read_temperature(build, "pex", corners)
+    copy, held = read_copy(build, corners)
     rejection = read_rejection(build, corners)
+    noise = read_noise(build, corners)
     temperatures = spec_of(tacref, "startup_time")["at"]["temp"]
     temperatures = temperatures if isinstance(temperatures, list) else [temperatures]
     startup = read_startup(build, corners, temperatures)
@@ -732,28 +928,39 @@ def generate(build, output):
     sigma_corner = sigma_row["corners"][0]
     spread = read_spread(build, sigma_corner, sigma_row["samples"])
 
-    label = netlist_label(tacref)
-    run = "signoff run signoff/tacref.toml"
-    rc_words = (f", dashed from signoff run signoff/pex.toml ({netlist_label(pex_configuration)})" if pex_report
-                else ", and no RC curve because signoff/pex.toml has no report")
-    sigma = runs[REQUIRED][1]["figures"]["spec.vref_sigma"]
+    run = f"signoff run signoff/{MAIN}.toml, {brief_source(tacref)}"
+    sigma = runs[MAIN][1]["figures"]["spec.vref_sigma"]
+    band = spec_of(tacref, "psrr_band")
+    spot_rows = [spec_of(tacref, row) for row in ("noise_1khz", "noise_100khz")]
+    spots = {spec["name"]: (noise_bench.SPOTS[spec["figure"].split(".")[1]], spec["max"]) for spec in spot_rows}
+    spot_words = words([f"{row} ({limit:g} nV/rtHz at {frequency / 1e3:g} kHz)"
+                        for row, (frequency, limit) in spots.items()])
     plots = [
-        ("datasheet_vref_temperature.png", plot_temperature(corners, extracted, resistive),
-         f"VREF over temperature at the three corners, tc bench of {run} ({label}){rc_words}."),
+        ("datasheet_vref_temperature.png", plot_temperature(corners, {MAIN: extracted, "pex": resistive}),
+         f"VREF over temperature at the three corners. The solid curves come from the tc bench of {run}, the "
+         f"dashed ones from the same bench in signoff run signoff/pex.toml, {brief_source(pex)}."),
         ("datasheet_copy_error.png", plot_copy(corners, copy),
-         f"Copy error IOUT/(ratio x branch current) - 1 against the IOUT node voltage, copy bench of {run} "
-         f"({label})."),
-        ("datasheet_supply_rejection.png", plot_rejection(corners, rejection, 1e6),
-         f"Supply rejection of VREF against frequency, 1 MHz dotted, psrr bench of {run} ({label})."),
+         f"Copy error IOUT/(ratio x branch current) - 1 against the IOUT node voltage, from the copy bench of "
+         f"{run}."),
+        ("datasheet_supply_rejection.png",
+         plot_rejection(corners, rejection, psrr_bench.AC_FREQUENCY, psrr_bench.BAND, band["min"]),
+         f"Supply rejection of VREF against frequency, from the psrr bench of {run}. 1 MHz is dotted, and the "
+         f"{band['min']:g} dB that {band['name']} asks from {psrr_bench.BAND[0] / 1e3:g} kHz to "
+         f"{psrr_bench.BAND[1] / 1e6:g} MHz is dashed."),
+        ("datasheet_noise.png", plot_noise(corners, noise, spots),
+         f"VREF noise density against frequency at the three corners, from the noise bench of {run}. The "
+         f"limits of {spot_words} are marked."),
         ("datasheet_startup.png", plot_startup(corners, temperatures, startup),
          f"VREF and IOUT (5 uA range) from the 10 us supply ramp and the EN restart (EN low shaded) at "
-         f"{' and '.join(f'{temperature:g}' for temperature in temperatures)} C, startup bench of {run} ({label})."),
+         f"{' and '.join(f'{temperature:g}' for temperature in temperatures)} C, from the startup bench of "
+         f"{run}."),
         ("datasheet_vref_spread.png", plot_spread(spread),
-         f"VREF of the {sigma_row['samples']} mismatch samples at {sigma_corner}, func bench of {run} "
-         f"({label}), sigma {sigma * 1e3:.3g} mV by row vref_sigma."),
+         f"VREF of the {sigma_row['samples']} mismatch samples at {sigma_corner}, from the func bench of {run}. "
+         f"Row vref_sigma gives their sigma as {sigma * 1e3:.3g} mV."),
         ("datasheet_model.png", plot_model(corners, model),
-         f"VREF of the model against the transistors over temperature, model bench of {run} (model, "
-         f"and transistors with the {label})."),
+         f"VREF of the Verilog-A model against the transistors over temperature, from the model bench of "
+         f"signoff run signoff/{MAIN}.toml. The model is fitted at each corner, and the transistors run on "
+         f"the {brief_source(tacref)}."),
     ]
 
     output.mkdir(parents=True, exist_ok=True)
@@ -762,12 +969,8 @@ def generate(build, output):
         sizes = {}
         for filename, figure, _ in plots:
             sizes[filename] = save(figure, staging / filename)
-        pictures = [filename for filename, _, _ in plots]
-        captions = [caption for _, _, caption in plots]
-        core = Path(os.path.relpath(CORE_PICTURE, output))
-        pictures.append(core.as_posix())
-        captions.append("The drawn tacref_core, rendered by make png from build/layout/tacref_core.gds.")
-        write_document(staging / "datasheet.md", runs, pending, pictures, captions)
+        write_document(staging / "datasheet.md", runs, pending,
+                       [(filename, caption) for filename, _, caption in plots], leaves, {"copy": held})
         for filename in sizes:
             (staging / filename).replace(output / filename)
         (staging / "datasheet.md").replace(output / "datasheet.md")
