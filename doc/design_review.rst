@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below
 held for the plan, and the design carries its fix. Results are from ``signoff run
-signoff/tacref.toml`` at tt, slow_cold and fast_hot, with tacref_core extracted from its layout
-(capacitance) and the other leaves on their schematics, unless a row says otherwise. A1 and A2 came
+signoff/tacref.toml`` at tt, slow_cold and fast_hot, with every drawn leaf extracted from its
+layout (capacitance) and tacref_rnet on its schematic, unless a row says otherwise. A1 and A2 came
 from a second reading of the plan. B1 to B5 came from a review of the first build, made by reading
-its netlists, benches and waveforms and by short runs outside the configuration's corners.
+its netlists, benches and waveforms and by short runs outside the configuration's corners. C1 to C7
+came from the same kind of review of the second build.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +27,9 @@ its netlists, benches and waveforms and by short runs outside the configuration'
        the branch current, with a twentieth more while injecting as hysteresis.
      - startup bench (release_share at -40 and 125 C), mc_start_hold with 40 samples; 200 seeds
        and a 1 ms ramp outside CI
-     - release share at least 0.80; worst sample 2.11% against 4%; 200 seeds at slow_cold and at
+     - release share at least 0.74; worst sample 1.92% against 4%; 200 seeds at slow_cold and at
        ss with 125 C all within 2.62% (schematic); on a 1 ms ramp every one of 240 seeds holds, and
-       the release share of 0.42 to 0.49 at 125 C is a listed case in ``signoff/pending``
+       the release share of 0.40 to 0.47 at 125 C is a listed case in ``signoff/pending``
    * - R2
      - VCP referred to VSS lets D1 fall 0.45 V from slow_cold to fast_hot, and EN low would
        forward-bias the stack.
@@ -45,7 +46,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
      - OTA2 has a common-source second stage, and MC4 sits in its own n-well tied to D4.
      - copy bench (ota2_margin_v, copy_err_5u, copy_err_20u), loop_repl
      - least margin 0.066 V (copy_saturation row); copy error at most 0.0041% (5 uA) and
-       0.082% (20 uA); phase margin at least 51.2 deg
+       0.082% (20 uA); phase margin at least 51.1 deg
    * - R4
      - Resistors planned from a textbook VBE give VREF 0.514 V and IOUT 3% high.
      - serious
@@ -57,7 +58,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
      - serious
      - k = 47/49 = 0.96, a weak-inversion lvt pair (100/4) and tail.
      - tc bench (ota1_tail_margin_v, vref_tc)
-     - least tail margin 0.142 V (ota1_headroom row, at least 0.05 V); vref_tc 21.9 to 22.9 ppm/C
+     - least tail margin 0.142 V (ota1_headroom row, at least 0.05 V); vref_tc 21.8 to 22.8 ppm/C
    * - R6
      - No single mirror flavour fits: pfet_01v8 leaves G too low at 1.5 V, and switched-off lvt
        fingers leak 1% of a unit at fast_hot.
@@ -83,7 +84,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
      - minor
      - OTA1's pair is sized after k, 400/4 for offset.
      - mc_start_hold
-     - met, worst sample 2.11%
+     - met, worst sample 1.92%
    * - R10
      - Loop gain alone bounds the DC supply shift to about 8 mV.
      - minor
@@ -105,7 +106,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
      - The drawn core must also be simulated with wire resistance for vref_tc and the copy rows.
      - ``signoff run signoff/pex.toml`` (``make pex``, in CI) with the core extracted with wire
        resistance, held to the same limits
-     - vref_tc 22.4 ppm/C, copy_err_5u 0.011% and copy_err_20u 0.098%; SIGNOFF PASS
+     - vref_tc 22.3 ppm/C, copy_err_5u 0.011% and copy_err_20u 0.098%; SIGNOFF PASS
    * - B1
      - The start-up never releases in some mismatch samples at cold: 5 of 40 at ff, 1.95 V and
        -40 C, because node A clears the replica by only 7.9 mV while the always-on feed into the
@@ -117,7 +118,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
      - startup bench (release_margin row at both temperature ends, at least 16 mV);
        mc_start_hold_fast and mc_start_hold_typ with 40 samples at -40 C; 200 seeds at ff and
        -40 C outside CI (``make mc``)
-     - least margin 35.1 mV; worst samples 1.59% and 1.84%; 200 seeds at ff, 1.95 V and -40 C all
+     - least margin 35.1 mV; worst samples 1.46% and 1.68%; 200 seeds at ff, 1.95 V and -40 C all
        within 1.97% with a least margin of 33.6 mV (schematic)
    * - B2
      - The VREF spread from mismatch is 7.0 mV sigma at slow_cold against the 4.2 mV budget, and
@@ -127,7 +128,7 @@ its netlists, benches and waveforms and by short runs outside the configuration'
        a contribution table in the design notes.
      - vref_sigma row (40 samples at slow_cold, at most 4.2 mV); 200 seeds at slow_cold, at ss
        with 125 C and at ff with -40 C outside CI (``make mc``)
-     - 3.53 mV (4.07 mV on the schematic); 200 seeds within 2.62%, 2.26% and 1.97% (schematic)
+     - 3.55 mV (3.72 mV over 200 seeds on the schematic); 200 seeds within 2.62%, 2.26% and 1.97% (schematic)
    * - B3
      - At ff, 1.5 V and 125 C in the 20 uA range MC4 leaves saturation above IOUT = 0.8 V,
        because Vfix grows to 0.44 V.
@@ -145,13 +146,71 @@ its netlists, benches and waveforms and by short runs outside the configuration'
        mirror's VSG error reaches VREF. OTA1's pair is sized for offset and the mirror for
        matching, so a 35 x 35 um MIM capacitor (2.47 pF) across Rout filters VREF instead.
      - psrr_1mhz (stretch, printed by every run); psrr deck with G or VCP tied to VDD; startup_time
-     - 31.8 dB at slow_cold, 34.5 dB at tt and 35.8 dB at fast_hot, met; startup_time 19.56 us
-       against 20 us
+     - 40.6 dB at slow_cold, 42.7 dB at tt and 43.5 dB at fast_hot with the filter at 10.5 pF (see
+       C2), met
    * - B5
      - At power-up and at an EN restart VREF peaks near 1 V and IOUT near 2.7 times nominal for
        under 1 us.
      - minor
      - The peaks are printed. The injector is not weakened, since the start-up time row is thin.
      - startup bench (vref_peak_v, iout_peak_ua)
-     - VREF up to 0.97 V (1.06 V before VREF was filtered, see B4) and IOUT up to 12.8 uA in the
-       5 uA range at the three corners
+     - VREF up to 0.99 V and IOUT up to 24.3 uA in the 5 uA range at the three corners, with the
+       strong injector of C1
+   * - C1
+     - startup_time reads 19.56 us against 20 us at slow_cold with 125 C, the slowest of 200 seeds
+       19.74 us, and no row holds the start-up time over mismatch. The weak injector cannot hold G
+       against the supply ramp, and after release OTA1 slews G from its 2 uA tail.
+     - serious
+     - A strong injector MIS acts only while a sixteenth-unit copy of the mirror on G carries less
+       than the start-up's always-on current, so the core comes up during the ramp; the weak
+       injector and the release are as before, and OTA1 is unchanged.
+     - startup bench: startup_time_target (at most 15 us at every corner and both temperature
+       ends) and mc_start_time (40 samples at slow_cold with 125 C, at most 20 us); the supply
+       ends outside CI
+     - at most 14.66 us at the corners (every drawn leaf extracted); 13.16 to 15.62 us over the
+       40 samples; up to 18.0 us at the crossings (schematic), outside the rows' corners
+   * - C2
+     - No figure covers noise. VREF carries about 150 uV rms from 10 Hz to 1 MHz, 600 nV/rtHz at
+       1 kHz and 280 nV/rtHz at 100 kHz.
+     - serious
+     - A noise bench with rows on the rms and both densities; the VREF filter raised from 2.5 to
+       10.5 pF. The 1 kHz density is the flicker of the pnp pair, which the drawn core keeps.
+     - noise bench: noise_rms (at most 120 uV), noise_1khz (at most 400 nV/rtHz), noise_100khz
+       (at most 300 nV/rtHz) at every corner; the contribution table and the attempts in the
+       design notes
+     - noise_100khz met (227 nV/rtHz at most); noise_rms 122.6 uV and noise_1khz 607.4 nV/rtHz at
+       worst, both listed in ``signoff/pending`` after the recorded attempts
+   * - C3
+     - Supply rejection stays under 30 dB between 0.3 and 0.5 MHz (25.1 dB at 316 kHz at
+       slow_cold), which psrr_1mhz, stated at 1 MHz alone, does not see.
+     - moderate
+     - The larger VREF filter of C2, and OTA1's pair drawn with shared drains.
+     - psrr bench: psrr_band, the least rejection from 1 kHz to 1 MHz, at least 30 dB
+     - 30.2 dB at slow_cold, 32.6 dB at tt, 33.4 dB at fast_hot
+   * - C4
+     - ``make mc`` ran its VREF spread with ``|| echo``, so a crash there ended in exit 0.
+     - minor
+     - The target fails unless the spread run prints a sigma of VREF.
+     - ``make mc SEEDS=2`` with a broken netlist
+     - fails with the broken netlist and passes on the design
+   * - C5
+     - The design notes said the production trim takes the sheet resistance out of IOUT.
+     - minor
+     - Corrected: IOUT follows 1/R of the strings, which a trim of the PTAT ratio does not touch.
+     - reading
+     - corrected in the crossings entry
+   * - C6
+     - The 1 ms ramp case rests on runs made before VREF was filtered.
+     - minor
+     - The ramp runs of ``make crossings`` repeated on the present netlists.
+     - ``make crossings`` (ramp part)
+     - every one of 280 sample runs holds VREF within 1.93%; release at 0.40 to 0.47 of the final
+       current at 125 C, listed as ``crossing_ramp_1ms_release``
+   * - C7
+     - CI takes 26 minutes, 18 of them on the copy sweep of the resistance-extracted core, where
+       every point needs gmin stepping; four more drawn leaves would push it past 30 minutes.
+     - moderate
+     - ``signoff/pex.toml`` sets ``copy_step`` to 0.1 V for the copy deck (8 points in place of
+       71); no row or corner is dropped.
+     - the time of ``.ci/run`` on a clean clone
+     - CI_TIME

@@ -34,72 +34,91 @@ VDD ─┬────────────┬──────────�
 
 ## Results
 
-tacref_core is drawn (`layout/tacref_core.tcl`, 143.7 x 140.4 um). The figures below come from
-`signoff run signoff/tacref.toml`, in which tacref_core is simulated from its layout extracted
-with capacitance and the other five leaves from their schematic netlists with the estimated wire
-loads of `spice/tacref.spice`. The corners are tt (1.8 V, 27 C), slow_cold (ss, res and cap high,
-1.5 V, -40 C) and fast_hot (ff, res and cap low, 1.95 V, 125 C), and the worst value over them is
-given. signoff labels these figures "on the schematic" although the core is extracted, which is
-listed as a tool finding in `signoff/pending`.
+Five of the six leaves are drawn: tacref_core (143.7 x 140.4 um), tacref_ota (87.8 x 88.4 um),
+tacref_rout (80.0 x 78.7 um), tacref_bias (68.3 x 50.4 um) and tacref_startup (75.5 x 31.0 um).
+tacref_rnet is drawn with the trim, which is not built yet. The figures below come from the last
+`signoff run signoff/tacref.toml`, in which every drawn leaf is simulated from its layout extracted
+with capacitance, tacref_rnet from its schematic netlist, and the routing between the leaves from
+the estimated wire loads of `spice/tacref.spice`. The corners are tt (1.8 V, 27 C), slow_cold (ss,
+res and cap high, 1.5 V, -40 C) and fast_hot (ff, res and cap low, 1.95 V, 125 C), and the worst
+value over them is given. signoff labels these figures "on the schematic" although the leaves are
+extracted, which is listed as a tool finding in `signoff/pending`.
 
 | row | limit | result | where |
 |---|---|---|---|
-| vref_tc | at most 60 ppm/C | 22.9 ppm/C | slow_cold |
+| vref_tc | at most 60 ppm/C | 22.8 ppm/C | slow_cold |
 | copy_err_5u | at most 0.5% | 0.0041% | fast_hot |
 | copy_err_20u | at most 0.5% | 0.082% | fast_hot |
-| mc_start_hold (40 samples) | at most 4% | 2.11% | slow_cold, sample 21 |
+| mc_start_hold (40 samples) | at most 4% | 1.92% | slow_cold, sample 23 |
 | psrr_dc | at least 50 dB | 81.8 dB | fast_hot |
-| startup_time | at most 20 us | 19.6 us | slow_cold, 125 C |
-| startup_release | at most 1 nA | 0.0028 nA | fast_hot, 125 C |
-| supply_current | at most 100 uA | 47.0 uA | tt, 20 uA range |
+| startup_time | at most 20 us | 14.7 us | tt, 125 C |
+| startup_release | at most 1 nA | 0.013 nA | fast_hot, 125 C |
+| supply_current | at most 100 uA | 47.5 uA | tt, 20 uA range |
 | func_vref_typ | 0.495 to 0.505 V | 0.5033 V | tt |
 | func_iout_typ | 0.98 to 1.02 | 0.996 to 0.999 | tt |
 | func_vref | 0.48 to 0.52 V | 0.5011 to 0.5033 V | all corners |
 | func_iout | 0.8 to 1.2 | 0.905 to 1.092 | all corners |
-| startup_enable | at most 20 us | 12.2 us | slow_cold, 125 C |
-| pm_core | at least 45 deg | 59.1 deg | slow_cold |
-| pm_repl | at least 45 deg | 51.2 deg | fast_hot, 5 uA range |
-| model_vref | at most 2 mV | 0.124 mV | slow_cold |
+| startup_enable | at most 20 us | 9.5 us | slow_cold, 125 C |
+| pm_core | at least 45 deg | 58.2 deg | slow_cold |
+| pm_repl | at least 45 deg | 51.1 deg | fast_hot, 5 uA range |
+| model_vref | at most 2 mV | 0.120 mV | slow_cold |
 | vref_tc_typ (stretch) | at most 30 ppm/C | 22.5 ppm/C | tt |
-| psrr_1mhz (stretch) | at least 30 dB | 31.8 dB | slow_cold |
+| psrr_1mhz (stretch) | at least 30 dB | 40.6 dB | slow_cold |
 
-The project's own rows in the same run are all met. The closest to their limits are vref_sigma
-(3.53 mV against 4.2 mV over 40 samples at slow_cold), copy_saturation (0.066 V against 0 at
-fast_hot) and range_settle (2.0 us against 5 us at fast_hot). Node A stands at least 35.1 mV above
-the start-up's replica once released (release_margin, at least 16 mV).
+The project's own rows of the same run:
 
-Because a capacitance-only extraction leaves the DC rows equal to the schematic's,
-`signoff run signoff/pex.toml` runs vref_tc, copy_err_5u and copy_err_20u again on the core
-extracted with wire resistance, against the same limits.
+| row | limit | result | where |
+|---|---|---|---|
+| startup_time_target | at most 15 us | 14.66 us | tt, 125 C |
+| mc_start_time (40 samples) | at most 20 us | 15.62 us | slow_cold, 125 C, sample 40 |
+| psrr_band (1 kHz to 1 MHz) | at least 30 dB | 30.2 dB | slow_cold |
+| noise_rms (10 Hz to 1 MHz) | at most 120 uV | 122.6 uV, missed | fast_hot |
+| noise_1khz | at most 400 nV/rtHz | 607.4 nV/rtHz, missed | fast_hot |
+| noise_100khz | at most 300 nV/rtHz | 227.4 nV/rtHz | tt |
+| vref_sigma (40 samples) | at most 4.2 mV | 3.55 mV | slow_cold |
+| release_margin | at least 16 mV | 35.1 mV | fast_hot, -40 C |
+| copy_saturation | at least 0 V | 0.066 V | fast_hot, 20 uA range |
+
+Every other own row is met. The two noise rows are listed in `signoff/pending` with their attempts
+in the design notes, so the run's verdict is SIGNOFF OPEN. The 1 kHz density is the flicker noise
+of the drawn core's pnp pair, and the rms trades against the start-up time through VREF's pole. Both
+planted circuit faults are caught (OTA2's inputs swapped, by copy_err_5u; one unit of Q2
+unconnected, by model_tc). VREF carries 118.0, 113.9 and 122.6 uV from 10 Hz to 1 MHz at tt,
+slow_cold and fast_hot, and IOUT 1.62 to 1.70 nA.
+
+`signoff run signoff/pex.toml` runs vref_tc, copy_err_5u and copy_err_20u again with tacref_core
+extracted with wire resistance and the other drawn leaves with capacitance, against the same
+limits. The bias block, the amplifier and the start-up keep capacitance there for the reasons given
+in `signoff/pending`.
 
 | row | limit | result (core extracted with resistance) | where |
 |---|---|---|---|
-| vref_tc | at most 60 ppm/C | 22.4 ppm/C | fast_hot |
+| vref_tc | at most 60 ppm/C | 22.3 ppm/C | fast_hot |
 | copy_err_5u | at most 0.5% | 0.011% | slow_cold |
 | copy_err_20u | at most 0.5% | 0.098% | fast_hot |
 
 Its verdict is SIGNOFF PASS, and it too labels its figures "schematic".
 
-`signoff run signoff/core.toml` holds the drawn core alone: zero DRC errors in the kit's KLayout
-deck and in Magic's full rules, an LVS match, and a copy error of at most 0.195% (fast_hot, 20 uA
-range, core extracted with wire resistance) on a bench that biases the core by itself. Its verdict
-is SIGNOFF PASS.
+Each drawn leaf has its own configuration of kind analog: zero DRC errors in the kit's KLayout deck
+and in Magic's full rules, an LVS match, extraction, width and height rows, and one row on the block
+alone. Every one ends SIGNOFF PASS.
 
-The verdict of `signoff/tacref.toml` is SIGNOFF PASS, and both planted circuit faults are caught
-(OTA2's inputs swapped, by copy_err_5u; one unit of Q2 unconnected, by model_tc). Both stretch rows
-are met. A 35 x 35 um MIM capacitor across Rout holds psrr_1mhz at 31.8 dB at slow_cold, 34.5 dB at
-tt and 35.8 dB at fast_hot. It costs the start-up 0.4 us, and the design notes give the supply path
-that it filters.
+| configuration | cell | block row | result (extracted) |
+|---|---|---|---|
+| `signoff/core.toml` | tacref_core | core_copy_err, at most 0.5% | 0.195% (resistance extracted) |
+| `signoff/ota.toml` | tacref_ota | ota_offset, at most 200 uV; ota_gain, at least 40 dB | 72.6 uV; 43.2 dB |
+| `signoff/rout.toml` | tacref_rout | rout_pole, at most 200 kHz | 108 to 161 kHz |
+| `signoff/bias.toml` | tacref_bias | bias_vfix, 0.25 to 0.35 V | 0.265 to 0.341 V |
+| `signoff/startup.toml` | tacref_startup | startup_off, at most 0.2 nA at 125 C | 0.065 nA |
 
-Outside CI, `make mc SEEDS=200` and `make crossings` run on the schematic netlists. Every one of
-200 seeds starts and holds VREF within 4% at slow_cold (worst 2.62%), at ss with 125 C (2.26%) and at
-ff with -40 C (1.97%). The crossings hold every row but one: IOUT reads 1.207 of nominal at ss with
-low resistance. On a 1 ms supply ramp, run before VREF was filtered, the start-up lets go at 0.42 to
-0.49 of the final branch current at 125 C while every seed still starts. Both cases are listed in
-`signoff/pending`, and the design notes hold the tables.
+Outside CI, `make mc SEEDS=200` and `make crossings` run on the schematic netlists; the design notes
+hold their tables, and the cases that miss are listed in `signoff/pending`. At the crossings every
+row holds but one: IOUT reads 1.207 of nominal at ss with low resistance. On a 1 ms supply ramp the
+start-up lets go at 0.40 to 0.47 of the final branch current at 125 C, under the 0.5 that
+release_share asks of the 10 us ramp, while every seed starts and holds VREF within 1.93%.
 
 The datasheet, `doc/datasheet.md`, is generated by `make datasheet` from the last run of each
-configuration, with its plots in `doc/`.
+configuration, with its plots and the pictures of the drawn leaves in `doc/`.
 
 ## Model
 
@@ -139,14 +158,19 @@ result.
 The project needs the `signoff` command on the PATH; it is the project's sign-off and is not part
 of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run`
 installs the Python packages, netlists the schematics, builds the layout, compiles the model, runs
-`signoff run` on every configuration in `signoff/` (core, pex and tacref), prints `signoff/pending`
+`signoff run` on every configuration in `signoff/` (the five leaves, pex and tacref), prints
+`signoff/pending`
 and runs the tests.
 
 | configuration | kind | contents |
 |---|---|---|
-| `signoff/tacref.toml` | models | every row of the specification and the project's own, core extracted with capacitance |
+| `signoff/tacref.toml` | models | every row of the specification and the project's own, every drawn leaf extracted with capacitance |
 | `signoff/pex.toml` | models | vref_tc and the copy rows with the core extracted with wire resistance |
 | `signoff/core.toml` | analog | tacref_core alone: DRC, LVS, extraction, its copy row, width and height |
+| `signoff/ota.toml` | analog | tacref_ota alone: DRC, LVS, extraction, its offset and gain rows, width and height |
+| `signoff/rout.toml` | analog | tacref_rout alone: DRC, LVS, extraction, VREF's pole, width and height |
+| `signoff/bias.toml` | analog | tacref_bias alone: DRC, LVS, extraction, the cascode drop, width and height |
+| `signoff/startup.toml` | analog | tacref_startup alone: DRC, LVS, extraction, its off current, width and height |
 
 ## Repository
 
@@ -154,11 +178,11 @@ and runs the tests.
 |---|---|
 | `xschem/` | the six leaf schematics; `resistor_strings.py` types out the two resistor cells and the VREF capacitor |
 | `spice/` | the top level `tacref` |
-| `layout/` | the Magic script that draws tacref_core, and the KLayout script for its picture |
-| `benches/` | ngspice testbenches: tc, copy, psrr, startup, func, loop_core, loop_repl, core_copy |
+| `layout/` | one Magic script for each drawn leaf, the drawing procedures they share (`draw.tcl`), and the KLayout script for the pictures |
+| `benches/` | ngspice testbenches: tc, copy, psrr, startup, func, noise, loop_core, loop_repl, and one for each drawn leaf alone |
 | `meas/` | Python measurements run after each bench |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the three configurations and the pending list |
+| `signoff/` | the locked limits, the seven configurations and the pending list |
 | `crossings/` | the configuration that adds the crossing corners for `make crossings` |
 | `model/` | the Verilog-A model, its fit (the model bench) with its decks, and the trim study |
 | `doc/` | the generated datasheet and its plots, the trim record, design notes, the design review table and the generator `datasheet.py` |
@@ -172,13 +196,13 @@ The make targets need the sky130A kit in `$PDK_ROOT`, ngspice, xschem, Magic, Op
 |---|---|
 | `make sim CORNER=ss VDD=1.5 TEMP=-40` | the temperature, supply-rejection and copy benches at one corner |
 | `make mc SEEDS=40` | the start-up bench over fixed-seed mismatch samples at slow_cold, at ss with 125 C and at ff with -40 C, and the VREF spread at slow_cold |
-| `make layout`, `make drc`, `make lvs` | draws the core under `build/layout/` and checks it through `signoff/core.toml` |
+| `make layout`, `make drc`, `make lvs` | draws the five leaves under `build/layout/` and checks them through their configurations |
 | `make pex` | `signoff/pex.toml`, the DC rows on the core extracted with wire resistance |
 | `make model CORNER=tt` | compiles the Verilog-A model, fits it at one corner and compares it with the transistors |
 | `make trim SEEDS=40` | the PTAT ratio trim study on the model, written to `doc/trim.md` |
 | `make crossings` | every bench at the crossings of the ranges, and the start-up on a 1 ms ramp |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off runs, running those that are missing |
-| `make png` | draws `doc/tacref_core.png` from the layout |
+| `make png` | draws the picture of each drawn leaf into `doc/` from its layout |
 | `make signoff` | the whole sign-off, every configuration |
 | `make test` | the pytest tests of the measurements, the model fit and the datasheet generator |
 

@@ -310,8 +310,9 @@ One figure misses a row there, and a second did before VREF was filtered.
   current follows the sheet resistance of res_high_po untrimmed, and the spread from 0.817 (ff,
   res high) to 1.207 (ss, res low) uses 98.5% of the row's window. Centring it would need every
   resistor 1.3% longer and would leave IOUT at 0.983 of nominal at tt against the 0.98 of
-  func_iout_typ, so the case is listed in `signoff/pending` instead. The production trim of a later
-  release takes the sheet resistance out.
+  func_iout_typ, so the case is listed in `signoff/pending` instead. IOUT follows 1/R of the
+  strings, and a trim of the PTAT ratio, which a later release adds, moves VREF without touching
+  that.
 - The stretch row psrr_1mhz read 26.0 dB at ss with low resistance, as at slow_cold, before VREF
   was filtered (see the entry on supply rejection at 1 MHz). It now reads 30.7 dB there.
 
@@ -644,6 +645,278 @@ trim should aim at the untrimmed VREF of the typical corner and not at 0.500 V. 
 much below 5 mV would need a second trim, of the CTAT share or at a second temperature, which the
 study does not cover.
 
+## Start-up time near its limit
+
+startup_time read 19.56 us at slow_cold with 125 C against 20 us, and no row held the start-up
+time over mismatch. The waveforms at both temperature ends of slow_cold showed where the time went.
+The 0.42/10 injector MI sinks only 2 to 3.4 uA from G. During the ramp G follows VDD through about
+36 pF of gate capacitance to the supply, which takes about 5 uA at 0.15 V/us to resist, so the
+mirror stayed off until the ramp ended. After that the weak injector moved G at about 0.1 V/us,
+and after the release OTA1's mirror node N1, left near VDD while M1 was off, took about 2 us to
+come down through the 5.4 pF of its 16/20 loads. Until it did, M4 was off and OTA1 could only sink
+from G, so VREF overshot and the core loop (60 kHz crossover at 125 C) took another 3 us to settle.
+
+The start-up now has a second, strong injector MIS (nfet_01v8 1/1, 10 to 40 uA) that acts only
+while G is far above its working point. MSD, a pfet_01v8_lvt 1/4 on G, is a sixteenth of a mirror
+unit and is compared with MSS, a copy of the always-on current NS. While MSD carries less than NS,
+X stays low, and the NOR of OB and X drives MIS together with MI. Once the mirror conducts, X rises
+and MI alone pulls G until the comparator releases, as before. MSXD clears X with EN low. The
+strong phase brings the core up during the ramp, so the loop works from near its final state, and
+the larger VREF filter (see the noise entry below) smooths the overshoot that is left.
+
+The fix leaves the core loop alone once it has settled. After the release SU is low, so SX is low
+and MIS sits at VGS = 0 beside MI, and no device of OTA1, the mirror or the bias block changed.
+pm_core read 59.1, 67.0 and 72.8 degrees as before, and 58.2, 66.2 and 72.2 degrees once the
+amplifier was drawn. The injector path still draws 0.014 nA at
+fast_hot and 125 C (startup_release, at most 1 nA). MSD adds its copy of a sixteenth of a unit
+to the supply current, and supply_current reads 47.5 uA at tt.
+
+The table compares the start-up bench at the three corners and both temperature ends, nominal
+devices, with the 8.8 pF filter, tacref_core extracted with capacitance and the other leaves as
+schematics (`signoff sim
+signoff/tacref.toml startup --corner tt,slow_cold,fast_hot --samples 0`). The last column is the
+new row startup_time_target (at most 15 us).
+
+| case | t_start_us before | t_start_us now | t_enable_us now | release share now | VREF peak now | IOUT peak now, 5 uA range |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 14.97 | 11.95 | 5.00 | 1.48 | 0.76 V | 12.5 uA |
+| tt, 125 C | 16.64 | 13.53 | 8.46 | 0.73 | 0.72 V | 9.9 uA |
+| slow_cold, -40 C | 18.35 | 13.82 | 4.72 | 1.62 | 0.62 V | 8.2 uA |
+| slow_cold, 125 C | 19.56 | 14.23 | 9.29 | 0.77 | 0.55 V | 5.2 uA |
+| fast_hot, -40 C | 13.52 | 11.04 | 4.67 | 1.33 | 0.98 V | 19.8 uA |
+| fast_hot, 125 C | 14.90 | 13.70 | 7.95 | 0.71 | 0.81 V | 11.6 uA |
+
+With every leaf drawn, the filter at 10.5 pF and MI at 0.42/14 (see the layout entry below), the
+last run of `signoff/tacref.toml` reads 12.03 and 14.66 us at tt, 14.03 and 13.86 us at slow_cold
+and 11.08 and 12.90 us at fast_hot (-40 and 125 C), and the 40 mismatch samples of the new row
+mc_start_time (slow_cold at 125 C) take 13.16 to 15.62 us against 20 us. The release margin did not move (35.1 to
+80.4 mV). The IOUT peak at an EN restart grows from 12.7 to 19.8 uA at fast_hot and -40 C, for
+under 1 us.
+
+At the supply ends the start-up was run at every corner and both temperatures (`--at
+vdd=1.5,1.95 --at temp=-40,125`, nominal devices). The slowest cases lie off the rows' corners:
+16.67 us at ff, 1.5 V and 125 C, and 15.89 us at tt, 1.5 V and 125 C, against the 15 us budget
+that startup_time_target holds at the corners. Every case settles within 1% by 16.7 us and holds
+VREF within 0.41% of 0.500 V.
+
+Six other ways were tried first, on scratch copies of the leaves in the start-up deck and with
+the old 2.5 pF filter.
+
+| attempt | result |
+|---|---|
+| MI alone five times stronger (0.42/2) | 12.0 to 17.4 us; release at up to 3.7 times the final branch current, VREF peaks of 1.76 V and IOUT peaks of 35 uA |
+| OTA1's tail four times larger, steady | pm_core 48 degrees at fast_hot, the loop bench lost its working point at tt and slow_cold, and the core rang after release (26.3 us at slow_cold and -40 C) |
+| the strong path switched by a pfet whose gate is X | its source sits at GI, near 0.5 V, so the path carried 0.6 uA; the NOR gate and an nfet replaced it |
+| OTA1's tail doubled while injecting and for a few us after, fading on a capacitor | a larger tail moves N1 away from G and gives OTA1 a systematic offset, which raises VREF by about 0.3% at 1.5 times and 0.6% at twice the tail; the fade's length follows NS, which spans 4.4 to 1 over the corners, so VREF drifted through its window and t_start_us read up to 51.7 us |
+| OTA1's tail and loads doubled together and switched off after the start-up | no offset while boosted, but at switch-off the floating source node of the extra load dumped its charge into G, VREF dipped by 7% and the injector fired again (up to 30.6 us) |
+| N1 tied to G through a switch while injecting | N1 was ready at release, but OTA1 then worked in its linear range from a low release share, and slow_cold at 125 C took 16.4 us |
+
+The strong injector's detector has a threshold that follows NS, which changes by 4.4 times over
+the corners and supplies. With the old filter, MSD at 1/8 in place of 1/4 gave 14.9 us at slow_cold and 125 C but
+VREF peaks of 1.77 V and IOUT peaks of 39 uA at fast_hot, so 1/4 was kept.
+
+## Output noise over its budget
+
+No figure covered noise until `benches/noise.sp` and `meas/noise.py`. The bench solves the
+operating point with the 1 pF VREF load and the diode load on IOUT, and runs `.noise` on VREF and,
+through a 1 V/A probe on the load's current, on IOUT from 0.1 Hz to 10 MHz at 20 points a decade.
+The sparse solver is chosen in the deck, since KLU leaves the poly resistors silent, and the
+measurement fails a run whose per-device summary has no resistor that makes noise. On the last
+build it read 148.0, 156.2 and 145.2 uV from 10 Hz to 1 MHz at tt, slow_cold and fast_hot,
+605, 602 and 608 nV/rtHz at 1 kHz and 276, 275 and 257 nV/rtHz at 100 kHz (core extracted with
+capacitance), against the budget's 120 uV, 400 nV/rtHz and 300 nV/rtHz.
+
+The contributions below are each group's share of VREF's noise from 10 Hz to 1 MHz, in uV rms, from
+the per-device summary of a `.noise` run on the schematic netlists of the present design
+(`signoff sim signoff/tacref.toml noise --schematic`, with the summary taken over 10 Hz to 1 MHz).
+Every group of the IP is listed, so each column adds up in quadrature to the total.
+
+| group | tt | slow_cold | fast_hot | flicker share at tt |
+|---|---|---|---|---|
+| OTA1 pair M1, M2 | 69.5 | 61.8 | 76.4 | 0% |
+| OTA1 loads M3, M4 | 31.0 | 30.0 | 33.7 | 1% |
+| OTA1 tail M5 | 16.7 | 16.3 | 16.6 | 48% |
+| NB diode MB3 | 20.6 | 18.8 | 25.3 | 50% |
+| VCP sink MB4 | 7.9 | 6.3 | 13.3 | 46% |
+| bias MB1, MB5, RB | 6.4 | 5.9 | 8.5 | 0% |
+| mirror MP1 | 14.5 | 16.4 | 12.5 | 2% |
+| mirror MP2 | 40.6 | 45.7 | 34.7 | 2% |
+| mirror MP3 | 34.8 | 32.9 | 37.4 | 1% |
+| cascodes MC1 to MC3 | 0.9 | 0.8 | 1.6 | 38% |
+| Q1 | 44.4 | 45.3 | 41.8 | 86% |
+| Q2 (eight units) | 32.2 | 33.5 | 29.7 | 78% |
+| R1A, R3A strings | 23.3 | 23.4 | 22.2 | 0% |
+| R1B, R3B strings | 26.9 | 27.0 | 25.6 | 0% |
+| R2 string | 30.5 | 30.7 | 29.1 | 0% |
+| Rout string | 19.4 | 16.4 | 23.3 | 0% |
+| start-up | 0.2 | 0.2 | 0.2 | 19% |
+| output copy, OTA2 | 0.1 | 0.1 | 0.1 | 21% |
+| total | 123.5 | 120.5 | 126.8 | |
+
+Two findings set what can be reached.
+- Below 10 kHz the flicker noise of the pnp pair dominates: Q1 alone gives about 400 nV/rtHz at
+  1 kHz. The kit models it as KF IB^AF with AF = 1.30 for the 3.4 um unit, and the base current
+  of Q1's 2.2 uA flows into node A, whose impedance is 1/gm of Q1, at a gain of 4.6 to VREF. Nothing
+  outside tacref_core moves it, and the drawn core keeps its pnp array, so noise_1khz stays listed
+  in `signoff/pending`.
+- Above 10 kHz OTA1's pair, the mirror units and the resistor strings share a white floor, and the
+  core loop's crossover shapes it. A faster loop raises the rms: with OTA1 at twice its current the
+  rms rose to 173 to 199 uV. A slower loop, or a lower VREF pole, lowers it, and both slow the
+  start-up. The rms and the start-up budget therefore trade against each other through the VREF
+  pole.
+
+The VREF filter grew from one 35 um mim capacitor (2.5 pF) to nine 22 um units (8.8 pF) on the
+schematic leaves, which kept every corner of startup_time_target at least 0.7 us under its 15 us.
+With the leaves drawn, the extra capacitance of OTA1's output (see the layout entry below) lowered
+the least rejection from 1 kHz to 1 MHz to 29.1 dB at slow_cold, under the 30 dB of the new row
+psrr_band, so the units grew to 24 um (10.5 pF). VREF's pole with the 1 pF load is now 131 kHz at
+tt, 108 kHz at slow_cold and 161 kHz at fast_hot (rout_pole, the drawn filter alone). The last run
+of `signoff/tacref.toml`, every drawn leaf extracted with capacitance, reads:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| noise_rms, 10 Hz to 1 MHz | 118.0 uV | 113.9 uV | 122.6 uV |
+| noise_1khz | 598.5 nV/rtHz | 601.9 nV/rtHz | 607.4 nV/rtHz |
+| noise_100khz | 227.4 nV/rtHz | 211.1 nV/rtHz | 224.1 nV/rtHz |
+| psrr_band, 1 kHz to 1 MHz | 32.6 dB | 30.2 dB | 33.4 dB |
+| psrr_1mhz | 42.7 dB | 40.6 dB | 43.5 dB |
+| startup_time_target, -40 and 125 C | 12.03, 14.66 us | 14.03, 13.86 us | 11.08, 12.90 us |
+
+IOUT carries 5.4 to 6.6 pA/rtHz at 1 kHz and 1.62 to 1.70 nA rms from 10 Hz to 1 MHz.
+
+noise_rms stays listed with its best figure, 122.6 uV at fast_hot, after these attempts. Each was
+run at the three corners with the start-up bench beside it (scratch copies of the leaves, core
+extracted with capacitance, the other leaves on their schematics).
+
+| attempt | noise_rms at tt, slow_cold, fast_hot | start-up, slowest corner |
+|---|---|---|
+| VREF filter 6.3 pF (56 um) | 131.4, 131.6, 132.6 uV | 13.5 us |
+| VREF filter 8.5 pF (65 um) | 124.3, 121.9, 127.3 uV | 14.2 us |
+| VREF filter 10.4 pF (72 um) | 119.1, 115.1, 123.3 uV | 15.3 us |
+| VREF filter nine 24 um units (10.5 pF), every leaf drawn, MI at 0.42/14 | 118.0, 113.9, 122.6 uV | 14.7 us |
+| VREF filter 12.5 pF (79 um) | 114.2 uV at tt | 16.7 us |
+| MB3, MB4 and OTA1's tail at 16 times the area, filter 8.7 pF | 122.5, 119.8, 125.7 uV | 17.8 us (NB lags G) |
+| OTA1 at half its current (tail 4/2, loads 8/20), filter 6.3 pF | 120.8, 121.8, 122.3 uV | 23.8 us |
+| OTA1 at three quarters of its current, filter 8.5 pF | 119.9, 118.5, 122.4 uV | 18.0 us |
+| a second pole: Rout with 2.5 pF, then 100 kohm and 4 pF to the pin | 119.6, 115.1, 124.4 uV | 15.5 us |
+
+fast_hot, where resistance and capacitance are both low, has the widest noise band and sets the
+rms, while slow_cold at 125 C, where both are high, sets the start-up time, so the spread of the RC
+product over the corners costs about 5 uV. noise_1khz was tried with the bias path at 16 times
+the area (601 to 605 nV/rtHz) and OTA1 at twice its current (577 to 589 nV/rtHz). In a scratch
+copy of the core with pnp_05v5_W0p68L0p68 units in place of the 3.4 um ones (AF = 1.52) it read 292
+to 372 nV/rtHz, which shows the way, but that changes VBE, every resistor ratio, the start-up's
+replica and the drawn core, so noise_1khz stays listed with its best figure, 607.4 nV/rtHz at
+fast_hot. noise_100khz is met.
+
+## Layout of the amplifier, bias, start-up and VREF filter
+
+OTA1, the bias block, the start-up and the VREF resistor with its filter are drawn by
+`layout/tacref_ota.tcl`, `layout/tacref_bias.tcl`, `layout/tacref_startup.tcl` and
+`layout/tacref_rout.tcl`, which share the drawing procedures of `layout/draw.tcl` with the core.
+Each has its own configuration of kind analog with one row on the block alone.
+
+| cell | size (um) | matching | block row (configuration) |
+|---|---|---|---|
+| tacref_ota | 87.76 x 88.37 | pair in 5 rows of 8 two-finger units, A B A B B A B A, drains shared within a unit, end dummies; loads crossed in two rows with end dummies | ota_offset and ota_gain (`signoff/ota.toml`) |
+| tacref_bias | 68.25 x 50.42 | MB3 and MB4 as 3 4 4 3 with end dummies, MB1 with end dummies, RB as the kit's folded cell | bias_vfix (`signoff/bias.toml`) |
+| tacref_startup | 75.5 x 31.0 | comparator pair and loads each as two half fingers A B B A on one diffusion, end dummies; QR as the kit cell with its own ring | startup_off (`signoff/startup.toml`) |
+| tacref_rout | 79.98 x 78.70 | 20 units in one row in one orientation, two dummies at each end, under a 3 x 3 block of mim units | rout_pole (`signoff/rout.toml`) |
+
+Four faults were met on the way.
+
+- The first OTA drew each pair finger as a device of its own, so OUT carried 40 full drain
+  diffusions (116 um2, 823 um of perimeter) and a TAIL track beside it in every row (63 fF). OUT
+  is G, and its capacitance to VSS and TAIL turns the supply ripple that G follows into mirror
+  current. The least rejection from 1 kHz to 1 MHz at slow_cold fell from 30.5 dB on the
+  schematic to 27.6 dB. The pair now shares each drain between the two fingers of a unit, which
+  gives exactly the schematic's 58 um2 and 412 um, and OUT runs on metal 4 and crosses TAIL and N1
+  only at right angles. Its wiring fell from 174 to 73 fF and the rejection rose to 29.1 dB; the
+  larger VREF filter below brings it to the row.
+- The comparator's pair and loads cannot interleave as single fingers, so they were drawn as two
+  half fingers each. The schematic now gives them nf = 2, because two W = 2 lvt fingers fall in
+  another model bin than one W = 4 finger and carry about 10% less current at the same bias.
+- With the start-up drawn, its wiring ended the strong injector's phase about 0.15 us later, the
+  core overshot, and startup_time_target read 16.4 us at slow_cold and 125 C. MI is now 0.42/14 in
+  place of 0.42/10, which slows the weak phase that follows. Lengths of 12, 13, 15, 16 and 17 um
+  gave 16.0, 15.5, 14.6, 15.0 and 15.2 us at the slowest corner, and 14 um gave 14.3 us (14.7 us in
+  the last run, with the 10.5 pF filter).
+- The VREF filter's resistor row sits under the mim block, and the VSS heads first reached the
+  bottom plates through the gaps between the 22 um plates. With 24 um plates the gaps moved off
+  the heads and LVS found the string open, so each VSS head now reaches its gap through a short
+  metal 2 jog.
+
+## Operating points lost on the drawn amplifier
+
+With the drawn OTA in the models configuration, vref_tc read 454.6 ppm/C at slow_cold, because
+VREF fell by 4% above 65 C in the tc sweep, and psrr_dc read 68 dB at tt. A fresh operating point
+at the same temperature gave the right VREF. On the netlist with the pair as 80 separate fingers,
+newton, gmin stepping and source stepping all fail at almost every point, and ngspice then falls
+back on a pseudo-transient that runs for 10 us by default. The core loop and the VREF filter have
+not settled by then, and a dc sweep goes on from that wrong point. The same netlist with each
+device merged into one instance converges at once, so the cause is the solver and not the layout.
+The tc, psrr and copy decks now solve one operating point at a time from the node sets, and set
+the fallback to 200 us. With that, vref_tc reads 22.1 to 22.5 ppm/C on the drawn leaves against
+22.4 to 22.8 ppm/C with OTA1 on its schematic.
+
+The same runs showed that the core has a second DC solution. With G near 0.14 V the mirror is
+fully on, node B sits near 1.36 V, OTA1's inputs are so high that M1 enters triode and N1 falls to
+the tail, and the amplifier's output then follows M2 and holds G low. With the bias block extracted
+with wire resistance, every operating point of ngspice lands there (VREF 1.43 V) from the node sets,
+while a transient from power-up reaches the working point. No start-up transient at any corner, supply end
+or mismatch sample, no EN restart and no 1 ms ramp has ended in that state, but a DC bench cannot
+show that it is never entered. `signoff/pex.toml` therefore keeps the bias
+block extracted with capacitance only, its wires carrying at most 3.7 kohm on EN and under 100 ohm
+elsewhere against RB's 114 kohm. With the amplifier and the start-up extracted with wire resistance
+the operating points were right, but each took about a minute, so those two keep capacitance only
+there as well, and `signoff/pending` lists all three.
+
+## Crossings and 200 seeds on the final netlists
+
+`make crossings` and `make mc SEEDS=200` were run again on the present schematic netlists, with the
+strong injector, MI at 0.42/14, the comparator at two fingers a device and the 10.5 pF filter. Both
+use the schematic netlists of every leaf, not the drawn ones.
+
+| figure | ff, 1.5 V, 125 C, res low | ss, 1.5 V, -40 C, res low | ff, 1.95 V, 125 C, res high |
+|---|---|---|---|
+| vref_tc_ppm | 22.2 | 21.9 | 22.7 |
+| err_pct, 5 uA | 0.0040 | 0.0004 | 0.0059 |
+| err_pct, 20 uA | 0.178 | 0.115 | 0.048 |
+| ota2_margin_v (least) | 0.050 | 0.094 | 0.090 |
+| dc_db | 81.8 | 96.5 | 81.6 |
+| ac_min_db, 1 kHz to 1 MHz | 36.1 | 32.4 | 38.5 |
+| t_start_us, -40 and 125 C | 13.2, 18.0 | 13.5, 17.3 | 11.5, 15.7 |
+| release_share, -40 and 125 C | 1.13, 0.64 | 1.20, 0.63 | 1.38, 0.74 |
+| release_margin_mv, -40 and 125 C | 35.2, 74.5 | 37.0, 81.3 | 34.6, 39.5 |
+| iout_rel, 5 and 20 uA | 1.091, 1.088 | 1.207, 1.206 | 0.818, 0.817 |
+| pm_deg, core loop | 72.5 | 61.7 | 71.6 |
+| pm_deg, replication loop | 62.2 | 78.3 | 73.9 |
+| vref_err_mv, model | 0.118 | 0.057 | 0.101 |
+
+IOUT at ss with low resistance still reads 1.207 of nominal, the one listed miss. The start-up at
+125 C takes up to 18.0 us at these crossings, under the 20 us of startup_time but over the 15 us
+budget that startup_time_target holds at the corners. On the schematic the start-up is slower than
+on the drawn leaves at 125 C (16.8 to 17.9 us over the 200 seeds at ss, 1.5 V and 125 C against
+13.2 to 15.6 us over the 40 samples of mc_start_time on the drawn leaves), because MI was sized on
+the drawn start-up, whose wiring ends the strong phase later.
+
+On a 1 ms supply ramp (`--at ramp=1m`, 40 seeds at each of the mismatch rows' corners and at 125 C
+at tt, slow_cold and fast_hot, 280 sample runs) every seed starts and holds VREF within 1.93%. At
+125 C the injector lets go at 0.40 to 0.47 of the final branch current, still under the 0.5 of the
+release_share row, which states the 10 us ramp; the case stays listed. At -40 C the release comes at
+0.68 to 0.82.
+
+`make mc SEEDS=200` (4 min 47 s on 8 cores) holds every seed within 4% of 0.500 V.
+
+| case | worst vref_dev_pct | least release_margin_mv | t_start_us over the seeds |
+|---|---|---|---|
+| slow_cold (ss, 1.5 V, -40 C) | 2.62 | 34.7 | 13.2 to 14.0 |
+| ss, 1.5 V, 125 C | 2.26 | 78.7 | 16.8 to 17.9 |
+| ff, 1.95 V, -40 C | 1.97 | 33.6 | 10.9 to 11.5 |
+
+The spread run at slow_cold gives a sigma of 3.72 mV over the 200 seeds, and VREF from 0.4932 to
+0.5131 V.
+
 ## Measurement traps
 
 - The start-up record took its final value at the EN falling crossing, after EN had already begun
@@ -663,15 +936,13 @@ study does not cover.
 
 ## Known behaviour kept
 
-At power-up VREF overshoots for about 1 us, to as much as 1.06 V at the three corners (0.97 V since
-VREF is filtered) and 1.31 V at ff with high resistance and -40 C, and IOUT in the 5 uA range to
-12.8 uA. The injector is released only when the branch current is near or past its final value
-(release share 0.70 to 2.14 over the 10 us ramps at the corners and crossings, core extracted at the
-corners). The startup bench prints both peaks (vref_peak_v, iout_peak_ua) from the supply ramp and
-from the EN restart. A receiving node that cannot take that must be held until VREF settles. The
-start-up port list has no NB, because the comparator runs from its own always-on bias and needs
-nothing from the core before it starts.
+At power-up VREF overshoots for about 1 us, to as much as 0.99 V at the three corners (fast_hot,
+-40 C, every drawn leaf extracted) and 0.88 V at the crossings, and IOUT in the 5 uA range to
+24.3 uA. The injector is released near or past the final branch current (release share 0.63 to
+1.88 over the 10 us ramps at the corners and crossings). The startup bench prints both peaks
+(vref_peak_v, iout_peak_ua) from the supply ramp and from the EN restart. A receiving node that
+cannot take that must be held until VREF settles. The start-up port list has no NB, because the
+comparator runs from its own always-on bias and needs nothing from the core before it starts.
 
-The worst mismatch sample of mc_start_hold is 2.11% against the 4% row, at slow_cold (sample 21,
-core extracted with capacitance, VREF filtered), and was 1.93% on the schematic before the core was
-drawn (sample 26).
+The worst mismatch sample of mc_start_hold is 1.92% against the 4% row, at slow_cold (sample 23,
+every drawn leaf extracted with capacitance), and was 2.11% with only the core drawn.
