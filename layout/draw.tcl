@@ -57,11 +57,16 @@ proc ring {ctype dtype x1 y1 x2 y2} {
     sky130::guard_ring_draw $ctype $dtype
 }
 
+# an inner net named on metal, which is no port
+proc net_label {name layer x y} {
+    box [f [expr {$x - 0.1}]]um [f [expr {$y - 0.1}]]um [f [expr {$x + 0.1}]]um [f [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
 # port numbers follow the order of port_names, which each cell script sets
 proc port_label {name layer x y} {
     global port_names
-    box [f [expr {$x - 0.1}]]um [f [expr {$y - 0.1}]]um [f [expr {$x + 0.1}]]um [f [expr {$y + 0.1}]]um
-    label $name c $layer
+    net_label $name $layer $x $y
     port make [expr {[lsearch $port_names $name] + 1}]
 }
 
@@ -69,6 +74,19 @@ proc port_label {name layer x y} {
 proc place {name device x y args} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    centre $name $x $y
+}
+
+# the same, turned a quarter clockwise
+proc place_turned {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    select cell $name
+    clockwise 90
+    centre $name $x $y
+}
+
+proc centre {name x y} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set llx [expr {round($x * 200) - ($x2 - $x1) / 2}]
@@ -93,10 +111,19 @@ proc gate_bar {x1 x2 y} {hwire m1 $x1 $x2 $y 0.23}
 # mcon and via1 where an m2 track crosses a guard ring side (li)
 proc ring_tap {x y dir} {
     if {$dir eq "v"} {
-        mcon [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
+        ring_contact $x $y
     } else {
         mcon [expr {$x - 0.2}] [expr {$y - 0.085}] [expr {$x + 0.2}] [expr {$y + 0.085}]
     }
     via1 $x $y
 }
 
+# mcon onto the li of a vertical guard ring side
+proc ring_contact {x y} {
+    mcon [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
+}
+
+proc ring_metal {x1 y1 x2 y2} {
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+}

@@ -22,26 +22,6 @@ set clamp_l 0.15
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set port_names {VDD VSS EN G VCP NB}
 
-# a label on an inner net, which is no port
-proc net_label {name layer x y} {
-    box [f [expr {$x - 0.1}]]um [f [expr {$y - 0.1}]]um [f [expr {$x + 0.1}]]um [f [expr {$y + 0.1}]]um
-    label $name c $layer
-}
-
-# a kit device turned a quarter clockwise and centred at (x, y)
-proc place_turned {name device x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-    select cell $name
-    clockwise 90
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set llx [expr {round($x * 200) - ($x2 - $x1) / 2}]
-    set lly [expr {round($y * 200) - ($y2 - $y1) / 2}]
-    move to ${llx}i ${lly}i
-    select clear
-}
-
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out_dir
 cd $out_dir

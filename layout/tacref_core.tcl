@@ -141,11 +141,6 @@ for {set r 0} {$r < $rows} {incr r} {
 port_label G m3 $g_x $row_y(0)
 ring nsc nsd [expr {$x0 - 1.0}] $ring1_y1 [expr {$array_x1 + 1.0}] $ring1_y2
 
-proc ring_metal {x1 y1 x2 y2} {
-    rect mcon $x1 $y1 $x2 $y2
-    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
-}
-
 # tie the mirror ring to the VDD column
 ring_metal [expr {$x0 - 0.7}] [expr {$ring1_y2 - 0.085}] [expr {$array_x1 + 0.7}] [expr {$ring1_y2 + 0.085}]
 ring_metal [expr {$x0 - 0.7}] [expr {$ring1_y1 - 0.085}] [expr {$array_x1 + 0.7}] [expr {$ring1_y1 + 0.085}]

@@ -24,22 +24,6 @@ proc place_nfet {name device x y side args} {
     }
 }
 
-# an internal net named on metal, without a port
-proc net_label {name layer x y} {
-    box [f [expr {$x - 0.1}]]um [f [expr {$y - 0.1}]]um [f [expr {$x + 0.1}]]um [f [expr {$y + 0.1}]]um
-    label $name c $layer
-}
-
-# mcon onto the li of a vertical guard ring side
-proc ring_contact {x y} {
-    mcon [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
-}
-
-proc ring_metal {x1 y1 x2 y2} {
-    rect mcon $x1 $y1 $x2 $y2
-    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
-}
-
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out_dir
 cd $out_dir

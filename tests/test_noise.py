@@ -107,12 +107,16 @@ def test_off_the_working_point_fails_every_row(scripts):
     assert "off the working point" in notes[0]
 
 
-def test_the_script_reads_its_files(write_wrdata, run_script, parse_figures, tmp_path):
+def write_run(write_wrdata, folder):
     vref, iout = spectra(300e-9)
     write_wrdata("noise_vref.dat", vref)
     write_wrdata("noise_iout.dat", iout)
     write_wrdata("noise_op.dat", {"sup": [1.8], **operating()})
-    (tmp_path / "noise_vref_devices.txt").write_text(DEVICES)
+    (folder / "noise_vref_devices.txt").write_text(DEVICES)
+
+
+def test_the_script_reads_its_files(write_wrdata, run_script, parse_figures, tmp_path):
+    write_run(write_wrdata, tmp_path)
     result = run_script("noise")
     assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout)["vref_100khz_nv"] == pytest.approx(300.0)
@@ -120,11 +124,7 @@ def test_the_script_reads_its_files(write_wrdata, run_script, parse_figures, tmp
 
 @pytest.mark.parametrize("missing", ["noise_vref.dat", "noise_iout.dat", "noise_op.dat", "noise_vref_devices.txt"])
 def test_a_missing_file_fails(write_wrdata, run_script, tmp_path, missing):
-    vref, iout = spectra(300e-9)
-    write_wrdata("noise_vref.dat", vref)
-    write_wrdata("noise_iout.dat", iout)
-    write_wrdata("noise_op.dat", {"sup": [1.8], **operating()})
-    (tmp_path / "noise_vref_devices.txt").write_text(DEVICES)
+    write_run(write_wrdata, tmp_path)
     (tmp_path / missing).unlink()
     result = run_script("noise")
     assert result.returncode != 0
