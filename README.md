@@ -137,13 +137,14 @@ tacref_bias at the fitted branch current, and tacref_ota at the loop's gate volt
 the model and the transistor-level tc deck over -40 to 125 C and prints vref_err_mv, the largest
 difference between them, with the model's vref_v and vref_tc_ppm.
 
-In `signoff run signoff/tacref.toml`, with the core extracted with capacitance, the model reads:
+In `signoff run signoff/tacref.toml`, with every drawn leaf extracted with capacitance, the model
+reads:
 
 | corner | vref_err_mv (at most 2) | VREF at 27 C, model | TC, model | TC, transistors |
 |---|---|---|---|---|
-| tt | 0.079 mV | 0.5033 V | 22.4 ppm/C | 22.5 ppm/C |
-| slow_cold | 0.124 mV | 0.5037 V | 22.0 ppm/C | 22.9 ppm/C |
-| fast_hot | 0.047 mV | 0.5029 V | 22.6 ppm/C | 21.9 ppm/C |
+| tt | 0.080 mV | 0.5033 V | 22.4 ppm/C | 22.5 ppm/C |
+| slow_cold | 0.120 mV | 0.5037 V | 22.0 ppm/C | 22.8 ppm/C |
+| fast_hot | 0.047 mV | 0.5029 V | 22.6 ppm/C | 21.8 ppm/C |
 
 The planted fault `tests/faults/q2_unit_unconnected.patch` leaves one unit of Q2 unconnected. The
 fitted area ratio falls to 6.95, and the model's TC to about 101 ppm/C, which the own row model_tc
