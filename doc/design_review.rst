@@ -210,7 +210,9 @@ came from the same kind of review of the second build.
      - CI takes 26 minutes, 18 of them on the copy sweep of the resistance-extracted core, where
        every point needs gmin stepping; four more drawn leaves would push it past 30 minutes.
      - moderate
-     - ``signoff/pex.toml`` sets ``copy_step`` to 0.1 V for the copy deck (8 points in place of
-       71); no row or corner is dropped.
+     - ``signoff/pex.toml`` sets ``copy_step`` to 0.1 V (8 points in place of 71) and ``tc_step``
+       to 15 C (12 temperatures in place of 34), and CI runs the configurations together; no row or
+       corner is dropped.
      - the time of ``.ci/run`` on a clean clone
-     - CI_TIME
+     - 17.6 minutes (1,053 s) on 8 cores for ``.ci/run`` on a clean clone with an empty HOME, the
+       configurations run together; ``signoff/pex.toml`` takes 10 of them

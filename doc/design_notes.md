@@ -693,11 +693,12 @@ mc_start_time (slow_cold at 125 C) take 13.16 to 15.62 us against 20 us. The rel
 80.4 mV). The IOUT peak at an EN restart grows from 12.7 to 19.8 uA at fast_hot and -40 C, for
 under 1 us.
 
-At the supply ends the start-up was run at every corner and both temperatures (`--at
-vdd=1.5,1.95 --at temp=-40,125`, nominal devices). The slowest cases lie off the rows' corners:
-16.67 us at ff, 1.5 V and 125 C, and 15.89 us at tt, 1.5 V and 125 C, against the 15 us budget
-that startup_time_target holds at the corners. Every case settles within 1% by 16.7 us and holds
-VREF within 0.41% of 0.500 V.
+At the supply ends the start-up was run with every drawn leaf extracted, at every corner, both
+temperatures and both supply ends with 40 mismatch samples each (`signoff sim signoff/tacref.toml
+startup --at vdd=1.5,1.95 --at temp=-40,125 --samples 40`, 480 samples). Every sample starts and
+holds VREF within 1.92% of 0.500 V, node A clears the replica by at least 34.4 mV, and the slowest
+sample takes 17.8 us at ff, 1.5 V and 125 C (16.5 to 17.8 us there, and 16.3 to 17.3 us at tt,
+1.5 V and 125 C), which lies off the rows' corners and inside the 20 us of startup_time.
 
 Six other ways were tried first, on scratch copies of the leaves in the start-up deck and with
 the old 2.5 pF filter.
@@ -727,7 +728,7 @@ build it read 148.0, 156.2 and 145.2 uV from 10 Hz to 1 MHz at tt, slow_cold and
 capacitance), against the budget's 120 uV, 400 nV/rtHz and 300 nV/rtHz.
 
 The contributions below are each group's share of VREF's noise from 10 Hz to 1 MHz, in uV rms, from
-the per-device summary of a `.noise` run on the schematic netlists of the present design
+the per-device summary of a `.noise` run on the schematic netlists with the 8.8 pF filter
 (`signoff sim signoff/tacref.toml noise --schematic`, with the summary taken over 10 Hz to 1 MHz).
 Every group of the IP is listed, so each column adds up in quadrature to the total.
 
@@ -928,11 +929,15 @@ The spread run at slow_cold gives a sigma of 3.72 mV over the 200 seeds, and VRE
 - Transient currents rang from one time step to the next with the trapezoidal method (supply
   current swung negative with EN low). Every run uses `method=gear`.
 - ngspice 45 stops with a `.nodeset` syntax error when a node three levels deep takes a braced
-  expression, such as `v(xdut.xloops.g)={vdd-0.7}`. The DC benches set only nodes A and B, with
-  plain numbers, and still land on the working point at every corner.
+  expression, such as `v(xdut.xloops.g)={vdd-0.7}`. The DC benches set nodes A and B and the start-up's
+  SU with plain numbers, and G, two levels deep, with a braced expression.
 - signoff takes a figure for one without its unit's prefix when every value of a row is small.
   `make model` at fast_hot alone printed vref_err_mv 0.047 mV as not measured, so the model bench
   lists vref_err_mv in as_printed. The figure is in mV.
+- Since the copy deck solves each output level from the node sets, the copy error jitters by up to
+  0.003% of IOUT from point to point (slow_cold, 20 uA range), and a point that took the fallback
+  pseudo-transient can stand 0.001% off its neighbours (tt, 5 uA range, at 0.72 V). Both are under
+  1% of the copy rows' 0.5%.
 
 ## Known behaviour kept
 
