@@ -127,3 +127,24 @@ proc ring_metal {x1 y1 x2 y2} {
     rect mcon $x1 $y1 $x2 $y2
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
 }
+
+# a fresh cell in the output folder (LAYOUT_OUT or build/layout), where only its own files are replaced
+proc open_cell {name} {
+    global env
+    set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+    file mkdir $out_dir
+    cd $out_dir
+    file delete -force $name.mag $name.gds
+    drc off
+    snap internal
+    load $name -silent
+    box 0 0 0 0
+}
+
+proc write_cell {name} {
+    select top cell
+    puts "$name [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
+    save $name
+    gds write $name.gds
+    quit -noprompt
+}

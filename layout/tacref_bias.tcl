@@ -22,15 +22,7 @@ set clamp_l 0.15
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set port_names {VDD VSS EN G VCP NB}
 
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
-file delete -force tacref_bias.mag tacref_bias.gds
-
-drc off
-snap internal
-load tacref_bias -silent
-box 0 0 0 0
+open_cell tacref_bias
 
 # floor plan: nfets and RB at the bottom, the channel, the small pfets, MB1 on top
 set ring_x1 1.2
@@ -206,9 +198,4 @@ foreach net $channel_nets {hwire m2 0.8 $ring_x2 $track($net) 0.4}
 foreach net {VSS EN G VCP NB} {port_label $net m2 1.0 $track($net)}
 foreach net {DIODE ENB} {net_label $net m2 1.0 $track($net)}
 
-# write
-select top cell
-puts "tacref_bias [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-save tacref_bias
-gds write tacref_bias.gds
-quit -noprompt
+write_cell tacref_bias

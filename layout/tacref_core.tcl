@@ -34,15 +34,7 @@ set cc_l 25
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set port_names {VDD VSS G VCP NB A B C VREF IOUT RANGE GR GC}
 
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
-file delete -force tacref_core.mag tacref_core.gds
-
-drc off
-snap internal
-load tacref_core -silent
-box 0 0 0 0
+open_cell tacref_core
 
 # floor plan
 set x0 4.0
@@ -477,9 +469,4 @@ set nwell_margin 0.4
 rect nwell [expr {$x0 - 1.0 - $nwell_margin}] [expr {$ring2_y1 - $nwell_margin}] [expr {$ring2_x2 + $nwell_margin}] [expr {$ring1_y1 + $nwell_margin}]
 rect nwell [expr {$x0 - 1.0 - $nwell_margin}] [expr {$ring1_y1 - $nwell_margin}] [expr {$array_x1 + 1.0 + $nwell_margin}] [expr {$ring1_y2 + $nwell_margin}]
 
-# write
-select top cell
-puts "tacref_core [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-save tacref_core
-gds write tacref_core.gds
-quit -noprompt
+write_cell tacref_core

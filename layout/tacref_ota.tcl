@@ -24,15 +24,7 @@ proc place_nfet {name device x y side args} {
     }
 }
 
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
-file delete -force tacref_ota.mag tacref_ota.gds
-
-drc off
-snap internal
-load tacref_ota -silent
-box 0 0 0 0
+open_cell tacref_ota
 
 # floor plan
 set x0 1.5
@@ -267,9 +259,4 @@ port_label OUT m4 $out_spine [expr {$top_y - 0.2}]
 net_label TAIL m2 $x_mid $row_y(0)
 net_label N1 m2 $n1_riser $row_y(0)
 
-# write
-select top cell
-puts "tacref_ota [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-save tacref_ota
-gds write tacref_ota.gds
-quit -noprompt
+write_cell tacref_ota

@@ -12,15 +12,7 @@ set cap_rows 3
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set port_names {VREF VSS}
 
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
-file delete -force tacref_rout.mag tacref_rout.gds
-
-drc off
-snap internal
-load tacref_rout -silent
-box 0 0 0 0
+open_cell tacref_rout
 
 # filter capacitor: 3 x 3 mim units about the origin, top plates joined down each column by the kit cell
 place rout_filter cap_mim_m3_1 0 0 w $cap_w l $cap_l nx $cap_columns ny $cap_rows
@@ -107,9 +99,4 @@ via2 $vref_x $bar_y
 via3 $vref_x $bar_y
 square m3 $vref_x $bar_y 0.3
 
-# write
-select top cell
-puts "tacref_rout [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-save tacref_rout
-gds write tacref_rout.gds
-quit -noprompt
+write_cell tacref_rout

@@ -32,15 +32,7 @@ set load_l 8
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set port_names {VDD VSS EN G A}
 
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
-file delete -force tacref_startup.mag tacref_startup.gds
-
-drc off
-snap internal
-load tacref_startup -silent
-box 0 0 0 0
+open_cell tacref_startup
 
 # a kit mos with both gate contacts, remembered by name for its strips and gate
 proc device {name type x y w l nf} {
@@ -435,9 +427,4 @@ foreach {net layer x y} [list \
 # n-well over every pfet row
 rect nwell 0.0 [expr {$row_p - 1.2}] [expr {$cell_x1 + 0.1}] [expr {$top_rail + 0.6}]
 
-# write
-select top cell
-puts "tacref_startup [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-save tacref_startup
-gds write tacref_startup.gds
-quit -noprompt
+write_cell tacref_startup
