@@ -1,12 +1,12 @@
 CELLS := tacref_core tacref_ota tacref_rnet tacref_rout tacref_bias tacref_startup
-DRAWN := tacref_core tacref_ota tacref_rout tacref_bias tacref_startup
+DRAWN := tacref_core tacref_ota tacref_rnet tacref_rout tacref_bias tacref_startup
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/%.png)
 CONFIG := signoff/tacref.toml
 CORE_CONFIG := signoff/core.toml
 PEX_CONFIG := signoff/pex.toml
-LEAF_CONFIGS := signoff/core.toml signoff/ota.toml signoff/rout.toml signoff/bias.toml signoff/startup.toml
+LEAF_CONFIGS := signoff/core.toml signoff/ota.toml signoff/rnet.toml signoff/rout.toml signoff/bias.toml signoff/startup.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CORNER ?= tt
@@ -43,13 +43,13 @@ $(OSDI): model/tacref.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# the fit and its comparison with the transistors at one corner, over -40 to 125 C
+# the fit and its comparison with the transistors at one corner, over -40 to 125 C at codes -8, 0 and +7
 model: netlist layout $(OSDI)
 	signoff sim $(CONFIG) model --corner $(corner_name) --at vdd=$(VDD) --out build/model/fit
 
-# the PTAT ratio trim study on the model at each corner's mismatch samples, too long for CI, with its
-# record in doc/trim.md; signoff's verdict on the samples is not used, since a sample's blocks and its
-# transistor run draw their mismatch apart, but a sample that gave no fit fails the study
+# the trim study on the model, with its tap and fitted step, at each corner's mismatch samples, too long
+# for CI, with its record in doc/trim.md; signoff's verdict on the samples is not used, since a sample's
+# blocks and its transistor runs draw their mismatch apart, but a sample that gave no fit fails the study
 trim: netlist layout $(OSDI)
 	for corner in slow_cold tt fast_hot; do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples $(SEEDS) -j $(JOBS) --out build/trim/$$corner; \

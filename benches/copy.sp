@@ -1,12 +1,15 @@
 tacref output copy against the core branch current
 .include ../spice/tacref.spice
+.include trim_pins.sp
+.param code=0
 
 vsup sup 0 {vdd}
 rsup sup vdd 1
 ren sup en 10k
 vrange range_drive 0 {range*vdd}
 rrange range_drive range 10k
-xdut vdd 0 en range vref iout tacref
+xtrim sup trim3 trim2 trim1 trim0 trim_pins code={code}
+xdut vdd 0 en range trim3 trim2 trim1 trim0 vref iout tacref
 cvref vref 0 1p
 vout iout 0 0.5
 
@@ -33,9 +36,17 @@ xsense_ma7 sense_gr sense_nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
 xsense_mc4 sense_iout sense_gr sense_d4 sense_d4 sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8
 xsense_mp4 sense_d4 sense_g sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=4
 
+* the branch that IOUT copies, read as the current into a replica of the resistor network held at the
+* core's node voltages, because the drawn network's devices are renamed by extraction
+erep_a rep_a 0 xdut.xloops.a 0 1
+erep_b rep_b_drive 0 xdut.xloops.b 0 1
+vrep_b rep_b_drive rep_b 0
+erep_c rep_c 0 xdut.xloops.c 0 1
+xrep rep_a rep_b rep_c rep_ta rep_tb 0 0 0 0 0 vdd tacref_rnet
+
 .control
 save v(vref) v(vdd) v(xdut.xloops.xcore.d1)
-+ @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
++ i(vrep_b)
 + @m.xsense_ma1.msky130_fd_pr__nfet_01v8[vds] @m.xsense_ma1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xsense_ma2.msky130_fd_pr__nfet_01v8[vds] @m.xsense_ma2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsense_ma4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -68,7 +79,7 @@ repeat $points
 
   * output current and the branch it copies
   let iout = i(vout)
-  let ibranch = @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] + @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
+  let ibranch = i(vrep_b)
   let vref = v(vref)
   let vfix = v(vdd) - v(xdut.xloops.xcore.d1)
 

@@ -1,5 +1,7 @@
 tacref power-up with both outputs loaded, then a range step
 .include ../spice/tacref.spice
+.include trim_pins.sp
+.param code=0
 .param range=0
 
 vsup sup 0 pwl(0 0 1u 0 11u {vdd} 100u {vdd})
@@ -7,7 +9,8 @@ rsup sup vdd 1
 ren sup en 10k
 vrange range_drive 0 pwl(0 0 1u 0 11u {range*vdd} 50u {range*vdd} 50.1u {(1-range)*vdd} 100u {(1-range)*vdd})
 rrange range_drive range 10k
-xdut vdd 0 en range vref iout tacref
+xtrim sup trim3 trim2 trim1 trim0 trim_pins code={code}
+xdut vdd 0 en range trim3 trim2 trim1 trim0 vref iout tacref
 cvref vref 0 1p
 xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 

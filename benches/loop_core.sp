@@ -1,12 +1,17 @@
 tacref core loop return ratio, tian probe on g at the ota1 output
 .include ../spice/tacref.spice
 
+.include trim_pins.sp
+.param code=0
+
 * broken copy
 vbroken_supply broken_supply 0 {vdd}
 rbroken_supply broken_supply broken_vdd 1
 rbroken_en broken_supply broken_en 10k
 rbroken_range broken_range 0 10k
-xbroken broken_vdd 0 broken_en broken_range broken_vref broken_iout broken_g_ota broken_g broken_gc4 broken_gc4
+xbroken_trim broken_supply broken_trim3 broken_trim2 broken_trim1 broken_trim0 trim_pins code={code}
+xbroken broken_vdd 0 broken_en broken_range broken_trim3 broken_trim2 broken_trim1 broken_trim0
++ broken_vref broken_iout broken_g_ota broken_g broken_gc4 broken_gc4
 + tacref_loops
 cbroken_vref broken_vref 0 1p
 xbroken_load broken_iout broken_iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
@@ -21,7 +26,9 @@ vwhole_supply whole_supply 0 {vdd}
 rwhole_supply whole_supply whole_vdd 1
 rwhole_en whole_supply whole_en 10k
 rwhole_range whole_range 0 10k
-xwhole whole_vdd 0 whole_en whole_range whole_vref whole_iout tacref
+xwhole_trim whole_supply whole_trim3 whole_trim2 whole_trim1 whole_trim0 trim_pins code={code}
+xwhole whole_vdd 0 whole_en whole_range whole_trim3 whole_trim2 whole_trim1 whole_trim0 whole_vref whole_iout
++ tacref
 cwhole_vref whole_vref 0 1p
 xwhole_load whole_iout whole_iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 

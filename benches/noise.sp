@@ -1,12 +1,15 @@
 tacref output noise of vref and iout
 .include ../spice/tacref.spice
+.include trim_pins.sp
+.param code=0
 
 vsup sup 0 dc {vdd} ac 1
 rsup sup vdd 1
 ren sup en 10k
 vrange range_drive 0 0
 rrange range_drive range 10k
-xdut vdd 0 en range vref iout tacref
+xtrim sup trim3 trim2 trim1 trim0 trim_pins code={code}
+xdut vdd 0 en range trim3 trim2 trim1 trim0 vref iout tacref
 cvref vref 0 1p
 
 * the diode load's current is read through a 1 V/A probe that loads nothing

@@ -1,5 +1,7 @@
 tacref start-up from a supply ramp and from enable
 .include ../spice/tacref.spice
+.include trim_pins.sp
+.param code=0
 
 * supply ramp, then en low from 50 us to 70 us after the ramp; make crossings also runs a 1 ms ramp
 .param ramp=10u
@@ -9,7 +11,8 @@ ven en_drive 0 pwl(0 0 1u 0 {1u+ramp} {vdd} {50u+ramp} {vdd} {50.1u+ramp} 0 {70u
 ren en_drive en 10k
 vrange range_drive 0 0
 rrange range_drive range 10k
-xdut vdd 0 en range vref iout tacref
+xtrim sup trim3 trim2 trim1 trim0 trim_pins code={code}
+xdut vdd 0 en range trim3 trim2 trim1 trim0 vref iout tacref
 cvref vref 0 1p
 xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
 
@@ -29,10 +32,19 @@ xsense_mis sense_gi sense_sx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29
 xsense_ms9 sense_dr sense_r sense_ct 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsense_ms11 sense_dr sense_dr sense_vdd sense_vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 
+* the branch current, read as the current into a replica of the resistor network held at the core's
+* node voltages, because the drawn network's devices are renamed by extraction; it leaves out what
+* the mirror spends charging OTA1's inputs while the core comes up
+erep_a rep_a 0 xdut.xloops.a 0 1
+erep_b rep_b_drive 0 xdut.xloops.b 0 1
+vrep_b rep_b_drive rep_b 0
+erep_c rep_c 0 xdut.xloops.c 0 1
+xrep rep_a rep_b rep_c rep_ta rep_tb 0 0 0 0 0 vdd tacref_rnet
+
 .control
 save v(vdd) v(en) v(vref) v(xdut.xloops.xsu.su) i(vsup) v(xdut.xloops.a) v(xdut.xloops.xsu.r)
 + @m.xsense_mi.msky130_fd_pr__nfet_01v8[id] @m.xsense_mis.msky130_fd_pr__nfet_01v8[id]
-+ @m.xload.msky130_fd_pr__nfet_01v8[id] @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
++ @m.xload.msky130_fd_pr__nfet_01v8[id] i(vrep_b)
 + @m.xsense_ms9.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xsense_ms11.msky130_fd_pr__pfet_01v8_lvt[gm]
 run
 
@@ -41,7 +53,7 @@ let en = v(en)
 let vref = v(vref)
 let su = v(xdut.xloops.xsu.su)
 let isu = @m.xsense_mi.msky130_fd_pr__nfet_01v8[id] + @m.xsense_mis.msky130_fd_pr__nfet_01v8[id]
-let ibranch = @r.xdut.xloops.xrnet.xr2_0.x0.rbody[i] + @r.xdut.xloops.xrnet.xr1b_0.x0.rbody[i]
+let ibranch = i(vrep_b)
 let idd = -i(vsup)
 let a = v(xdut.xloops.a)
 let replica = v(xdut.xloops.xsu.r)

@@ -22,6 +22,7 @@ import copy_error
 import func as func_bench
 import noise as noise_bench
 import psrr as psrr_bench
+import vref_trim
 import tc as tc_bench
 
 import numpy as np
@@ -31,7 +32,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from PIL import Image
 
-CONFIGURATIONS = ["tacref", "pex", "core", "ota", "rout", "bias", "startup"]
+CONFIGURATIONS = ["tacref", "pex", "core", "ota", "rnet", "rout", "bias", "startup"]
 MAIN = "tacref"
 PLOT_LIMIT = 100 * 1024
 PICTURES = ROOT / "doc"
@@ -40,13 +41,17 @@ PARASITICS = {"c": ("C", "capacitance"), "rc": ("RC", "resistance and capacitanc
 RANGE_CURRENT = {0: "5 uA", 1: "20 uA"}
 COLOURS = ["tab:green", "tab:blue", "tab:red", "tab:purple", "tab:orange"]
 DATE_KEYS = ["date", "started", "finished", "time", "timestamp"]
-STRETCH_NOTE = re.compile(r"stretch row (\S+), (met|missed) [^:]*: (.*)$")
+STRETCH_NOTE = re.compile(r"stretch row (\S+), (met|missed)[^:]*: (.*)$")
 
 PINS = [
     ("VDD", "supply", "positive supply"),
     ("VSS", "ground", "0 V"),
     ("EN", "input", "high enables; low pulls G to VDD and NB to VSS, which cuts every branch"),
     ("RANGE", "input", "low selects 5 uA at IOUT, high selects 20 uA"),
+    ("TRIM3", "input", "trim code bit 3, the sign of the two's complement code; all TRIM pins low is the untrimmed design"),
+    ("TRIM2", "input", "trim code bit 2"),
+    ("TRIM1", "input", "trim code bit 1"),
+    ("TRIM0", "input", "trim code bit 0, one step of about 1.5 mV on VREF"),
     ("VREF", "output", "0.500 V reference, drives a gate with no DC load"),
     ("IOUT", "output", "sources 5 or 20 uA into the receiving bias node"),
 ]
@@ -56,7 +61,8 @@ DESIGN = (
     "cascoded pfet_01v8_lvt mirrors copy one branch current into a voltage output resistor (VREF = 0.500 V, filtered by a MIM capacitor) "
     "and into a sourced reference current IOUT of 5 or 20 uA, selected by RANGE. A second amplifier forces "
     "the output mirror's drain to track the core mirror's drain, so IOUT keeps its ratio to the branch "
-    "current while the receiving bias node swings. The IP is untrimmed, has no logic and is powered down by EN."
+    "current while the receiving bias node swings. A 4-bit trim of the PTAT ratio on TRIM3 to TRIM0 sets VREF at "
+    "27 C, every row is judged untrimmed at code 0, and the IP has no logic and is powered down by EN."
 )
 
 
@@ -547,6 +553,27 @@ def read_spread(build, corner, samples):
     return np.array(vref)
 
 
+def read_trim(build, corners, corner, samples):
+    steps = {}
+    for name in corners:
+        path = run_path(build, MAIN, "trim", name, "trim_codes.dat")
+        with reading(path):
+            steps[name] = vref_trim.code_sweep(read_wrdata(path))
+    untrimmed, trimmed, curves = [], [], []
+    for sample in range(1, samples + 1):
+        folder = f"{corner}_sample_{sample}"
+        codes_path = run_path(build, MAIN, "trim", folder, "trim_codes.dat")
+        sweep_path = run_path(build, MAIN, "trim", folder, "trim_tc.dat")
+        with reading(codes_path):
+            codes, vref = vref_trim.code_sweep(read_wrdata(codes_path))
+        with reading(sweep_path):
+            kept, temperature, swept = vref_trim.temperature_sweep(read_wrdata(sweep_path))
+        untrimmed.append(vref[codes == 0][0])
+        trimmed.append(vref[codes == kept][0])
+        curves.append((kept, temperature, swept))
+    return steps, np.array(untrimmed), np.array(trimmed), curves
+
+
 # plots
 
 def colour(corners, corner):
@@ -659,6 +686,39 @@ def plot_model(corners, curves):
     return figure
 
 
+def plot_trim(curves, target):
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    for _, temperature, vref in curves:
+        axes.plot(temperature, vref, color="tab:blue", alpha=0.5, linewidth=0.8)
+    axes.axhline(target, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (V)")
+    axes.grid(alpha=0.3)
+    return figure
+
+
+def trim_lines(corners, steps, untrimmed, trimmed, curves, corner, run):
+    codes = steps[corners[0]][0]
+    lines = ["| code | " + " | ".join(f"VREF at {corner_name}" for corner_name in corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    for index, code in enumerate(codes):
+        lines.append(f"| {code:+d} | " + " | ".join(f"{steps[name][1][index]:.5f} V" for name in corners) + " |")
+    step = [np.diff(steps[name][1]).mean() * 1e3 for name in corners]
+    reach = [(steps[name][1][0] - 0.5) * 1e3 for name in corners] + [(steps[name][1][-1] - 0.5) * 1e3 for name in corners]
+    kept = sorted({code for code, _, _ in curves})
+    worst = max(vref_trim.worst_deviation_pct(vref) for _, _, vref in curves)
+    text = (f"TRIM3 to TRIM0 carry a two's complement code, and all pins low (code 0) is the untrimmed design. The "
+            f"table gives VREF at 27 C against the code on nominal devices, from the trim bench of {run}. A code "
+            f"moves VREF by {min(step):.3f} to {max(step):.3f} mV, and codes {codes[0]:+d} to {codes[-1]:+d} reach "
+            f"{min(reach):+.1f} to {max(reach):+.1f} mV from 0.500 V. Over the {len(curves)} mismatch samples at "
+            f"{corner} of the same run, VREF at 27 C spreads by {np.std(untrimmed, ddof=1) * 1e3:.2f} mV sigma "
+            f"untrimmed ({(untrimmed.min() - 0.5) * 1e3:+.2f} to {(untrimmed.max() - 0.5) * 1e3:+.2f} mV) and by "
+            f"{np.std(trimmed, ddof=1) * 1e3:.2f} mV trimmed ({(trimmed.min() - 0.5) * 1e3:+.2f} to "
+            f"{(trimmed.max() - 0.5) * 1e3:+.2f} mV), with codes {kept[0]:+d} to {kept[-1]:+d} in use, and every "
+            f"trimmed sample stays within {worst:.2f}% of 0.500 V from -40 to 125 C.")
+    return lines, text
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -764,7 +824,7 @@ def condition_lines(configuration):
              f"| supply VDD | {min(supply):g} to {max(supply):g} V |",
              f"| temperature | {tc_bench.TEMPERATURE_LOW:g} to {tc_bench.TEMPERATURE_HIGH:g} C |",
              f"| IOUT node | {copy_error.OUTPUT_LOW:g} to {copy_error.OUTPUT_HIGH:g} V |",
-             "| EN, RANGE | 0 or VDD |"]
+             "| EN, RANGE, TRIM3 to TRIM0 | 0 or VDD |"]
     return lines
 
 
@@ -834,7 +894,7 @@ def drawn_leaves(runs, output):
     return leaves
 
 
-def write_document(path, runs, pending, plots, leaves, held):
+def write_document(path, runs, pending, plots, leaves, held, trim):
     tacref = runs[MAIN][0]
     pex = runs["pex"][0]
     lines = [headline(runs), "", "# tacref", "",
@@ -868,6 +928,9 @@ def write_document(path, runs, pending, plots, leaves, held):
         if notes:
             lines += ["", "signoff notes on these rows:", ""] + [f"- {note}" for note in notes]
         lines += ["", "The other checks of the same run:", ""] + check_lines(report, configuration)
+
+    trim_table, trim_text = trim
+    lines += ["", "## Trim", "", trim_text, ""] + trim_table
 
     own = [(key, reason) for key, reason in pending if ":" not in key]
     if own:
@@ -928,6 +991,10 @@ def generate(build, output):
     sigma_corner = sigma_row["corners"][0]
     spread = read_spread(build, sigma_corner, sigma_row["samples"])
 
+    trim_row = spec_of(tacref, "mc_trim_tc")
+    trim_corner = trim_row["corners"][0]
+    steps, untrimmed, trimmed, trim_curves = read_trim(build, corners, trim_corner, trim_row["samples"])
+
     run = f"signoff run signoff/{MAIN}.toml, {brief_source(tacref)}"
     sigma = runs[MAIN][1]["figures"]["spec.vref_sigma"]
     band = spec_of(tacref, "psrr_band")
@@ -957,6 +1024,9 @@ def generate(build, output):
         ("datasheet_vref_spread.png", plot_spread(spread),
          f"VREF of the {sigma_row['samples']} mismatch samples at {sigma_corner}, from the func bench of {run}. "
          f"Row vref_sigma gives their sigma as {sigma * 1e3:.3g} mV."),
+        ("datasheet_trim.png", plot_trim(trim_curves, vref_trim.TARGET),
+         f"VREF over temperature of the {len(trim_curves)} mismatch samples at {trim_corner}, each at the code "
+         f"that the trim search kept at 27 C, from the trim bench of {run}."),
         ("datasheet_model.png", plot_model(corners, model),
          f"VREF of the Verilog-A model against the transistors over temperature, from the model bench of "
          f"signoff run signoff/{MAIN}.toml. The model is fitted at each corner, and the transistors run on "
@@ -970,7 +1040,8 @@ def generate(build, output):
         for filename, figure, _ in plots:
             sizes[filename] = save(figure, staging / filename)
         write_document(staging / "datasheet.md", runs, pending,
-                       [(filename, caption) for filename, _, caption in plots], leaves, {"copy": held})
+                       [(filename, caption) for filename, _, caption in plots], leaves, {"copy": held},
+                       trim_lines(corners, steps, untrimmed, trimmed, trim_curves, trim_corner, run))
         for filename in sizes:
             (staging / filename).replace(output / filename)
         (staging / "datasheet.md").replace(output / "datasheet.md")

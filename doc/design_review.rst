@@ -7,7 +7,8 @@ signoff/tacref.toml`` at tt, slow_cold and fast_hot, with every drawn leaf extra
 layout (capacitance) and tacref_rnet on its schematic, unless a row says otherwise. A1 and A2 came
 from a second reading of the plan. B1 to B5 came from a review of the first build, made by reading
 its netlists, benches and waveforms and by short runs outside the configuration's corners. C1 to C7
-came from the same kind of review of the second build.
+came from the same kind of review of the second build. T1 to T5 came from a review of the plan's trim, start-up
+and noise budgets, and T6 and T7 were found while building the trim.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +217,65 @@ came from the same kind of review of the second build.
      - the time of ``.ci/run`` on a clean clone
      - 17.6 minutes (1,053 s) on 8 cores for ``.ci/run`` on a clean clone with an empty HOME, the
        configurations run together; ``signoff/pex.toml`` takes 10 of them
+   * - T1
+     - A trim ladder placed between the unchanged R1 and R3 lengthens both strings by 5 to 8%, so
+       code 0 would not be the built design.
+     - serious
+     - Each string keeps its 49 units: R1 (2), one unit cut into three thirds of three units in
+       parallel, R3 (46). Side ladders across the first two thirds add no length, and both strings
+       are built alike. A string of seven units across the last Rout unit centres VREF at 0.500 V
+       without moving the TC or IOUT.
+     - every row at code 0 against its figure before the trim (design notes, PTAT ratio trim)
+     - every row of the specification met at code 0; VREF 0.5002 V at tt (0.5033 V before);
+       psrr_band and startup_time_target missed, listed in ``signoff/pending``
+   * - T2
+     - 16 codes at a step of 1.0 to 1.5 mV do not cover 3.5 sigma of the spread at 27 C plus the
+       untrimmed offset of +3.3 mV at tt.
+     - serious
+     - A step of 1/46 of a unit (1.57 mV), the untrimmed design centred at 0.500 V, and a code at
+       either end of the range fails the trim rows.
+     - trim bench: trim_room and mc_trim_room (at least one code from either end)
+     - codes -4 to +3 over 40 samples at slow_cold, at least four codes from either end; a code
+       reaches -12.7 to +11.6 mV from 0.500 V
+   * - T3
+     - The tap's correction follows VBE1(T), while the first trim study scaled the PTAT term, so
+       its figures over temperature did not carry over.
+     - serious
+     - The model moves the tap itself, with its step fitted from tacref_rnet; the study was run
+       again with it; the row over temperature is 1.2%.
+     - model bench (model_vref_trim_low, model_vref_trim_high); trim_tc, mc_trim_tc; ``make trim``
+     - model within 0.22 mV of the transistors at both end codes; trimmed transistor samples
+       within 0.69% of 0.500 V from -40 to 125 C at slow_cold
+   * - T4
+     - Minimum transmission gates at ss, 1.5 V and -40 C, where the tap sits near 0.78 V, put a
+       pole at OTA1's input inside the core loop.
+     - serious
+     - lvt gates of nfet 4/0.15 and pfet 8/0.35 (about 7 kohm each there) and pm_core held at the
+       end codes.
+     - loop_core: pm_core_trim at codes -8 and +7, pm_core at code 0
+     - at least 55.3 deg at code 0 and 55.6 deg at the end codes
+   * - T5
+     - The taps and OTA1's pair set a noise floor near 200 nV/rtHz, and a start-up drive that
+       stays on costs phase margin.
+     - serious
+     - Noise rows from the floor; the strong injector acts only during start-up (C1).
+     - noise rows with the tree in place; startup rows
+     - noise_100khz 233 nV/rtHz at most; noise_rms and noise_1khz stay listed as before
+   * - T6
+     - A four-unit ladder in quarter-unit steps moves the tap by 0.51% of the string per code,
+       which OTA1's offset gain of about 5.2 turns into 17 mV of VREF, ten times the step that the
+       range and the trimmed error need.
+     - serious
+     - Side ladders of 15 units, each across a third of a unit, give a step of 1/46 of a unit.
+     - rnet_step in ``signoff/rnet.toml``; trim bench (trim_step_mv)
+     - 0.0467% of the string (extracted), 1.567 mV of VREF a code
+   * - T7
+     - With the tree on TB, as first drawn, pm_core fell to 45.8 deg at slow_cold and the
+       start-up and band rejection degraded, because node B moves 2.2 times as far as node A in the
+       core loop and a lag at TB weighs 1.85 times.
+     - serious
+     - The tree trims the A tap; TB passes four gates four times as wide, held on, which match the
+       tree's effect on the band rejection at a quarter of its resistance.
+     - loop_core, psrr and startup at slow_cold with each arrangement (design notes)
+     - pm_core 55.3 deg; psrr_band 29.4 dB and startup_time_target 15.43 us at slow_cold, listed
+       in ``signoff/pending`` after the recorded attempts

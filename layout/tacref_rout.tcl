@@ -3,6 +3,7 @@
 # device sizes as in xschem/tacref_rout.sch
 set unit_l 20.7
 set units 20
+set shunt 7
 set dummies 2
 set cap_w 24
 set cap_l 24
@@ -52,9 +53,9 @@ for {set i 0} {$i < $cap_columns} {incr i} {
 }
 port_label VREF m4 [expr {$block_x1 + 1.0}] $bar_y
 
-# resistor row under the block: dummies, ROUT_0 to ROUT_19, dummies, one guard ring; the VSS heads
-# reach the bottom plate through m2 jogs to the two row gaps of the plates
-set row_units [expr {$units + 2 * $dummies}]
+# resistor row under the block: dummies, ROUT_0 to ROUT_19, RSH_0 to RSH_6, dummies, one guard ring;
+# the VSS heads reach the bottom plate through m2 jogs to the two row gaps of the plates
+set row_units [expr {$units + $shunt + 2 * $dummies}]
 place rout_string res_high_po_1p41 0 0 l $unit_l nx $row_units guard 1
 set unit_pitch 1.89
 set head_y [expr {$unit_l / 2.0 + 1.0}]
@@ -64,10 +65,17 @@ proc unit_x {k} {
     return [expr {($k - ($row_units - 1) / 2.0) * $unit_pitch}]
 }
 
-# series joins, alternately at the bottom and top heads
+# series joins, alternately at the bottom and top heads; RSH_0 starts on ROUT_19's joined head
 for {set k 0} {$k < $units - 1} {incr k} {
     set side [expr {$k % 2 ? 1 : -1}]
     hwire m1 [unit_x [expr {$dummies + $k}]] [unit_x [expr {$dummies + $k + 1}]] [expr {$side * $head_y}] 1.0
+}
+set last_join [expr {($units - 2) % 2 ? 1 : -1}]
+set first_shunt [expr {$dummies + $units}]
+hwire m1 [unit_x [expr {$first_shunt - 1}]] [unit_x $first_shunt] [expr {$last_join * $head_y}] 1.0
+for {set k 0} {$k < $shunt - 1} {incr k} {
+    set side [expr {$k % 2 ? $last_join : -$last_join}]
+    hwire m1 [unit_x [expr {$first_shunt + $k}]] [unit_x [expr {$first_shunt + $k + 1}]] [expr {$side * $head_y}] 1.0
 }
 
 # dummies, the string's VSS end and the ring up to the bottom plate
@@ -76,7 +84,8 @@ for {set k 0} {$k < $dummies} {incr k} {
     lappend vss_heads [list $k 1] [list $k -1]
     lappend vss_heads [list [expr {$row_units - 1 - $k}] 1] [list [expr {$row_units - 1 - $k}] -1]
 }
-lappend vss_heads [list [expr {$dummies + $units - 1}] [expr {$units % 2 ? -1 : 1}]]
+lappend vss_heads [list [expr {$dummies + $units - 1}] [expr {-$last_join}]]
+lappend vss_heads [list [expr {$first_shunt + $shunt - 1}] [expr {($shunt - 2) % 2 ? -$last_join : $last_join}]]
 foreach head $vss_heads {
     lassign $head k side
     set y [expr {$side > 0 ? $gap_high : $gap_low}]

@@ -1,6 +1,5 @@
 import json
-import os
-import subprocess
+import re
 import sys
 from pathlib import Path
 
@@ -9,11 +8,13 @@ sys.path.append(str(ROOT / "meas"))
 sys.path.append(str(ROOT / "model"))
 # spicedata pins numpy to one thread, so it comes first
 from spicedata import DataError, box_tc_ppm, check_working_point, format_figures, read_wrdata, require
+import command_bench
+from command_bench import BenchError
 
 import numpy as np
 
-from fit import (TNOM, FitError, area_ratio, branch_current, core_solution, fit_pnp, fit_resistor,
-                 reference_voltage)
+from fit import (TNOM, FitError, area_ratio, branch_current, core_solution, fit_pnp, fit_resistor, fit_step,
+                 reference_voltage, trim_bits)
 
 # block bias, near the core's operating point at 27 C
 I_LOW = 1.5e-6
@@ -22,6 +23,9 @@ V_NODE = 0.70
 V_R2 = 0.645
 V_OUT = 0.50
 V_LOW = 0.15
+
+# end codes of TRIM[3:0], compared with the transistors beside code 0
+TRIM_ENDS = {"low": -8, "high": 7}
 
 # reach of the bench's offset source in amplifier.sp
 OFFSET_CLAMP = 20e-3
@@ -35,53 +39,53 @@ NGSPICE_MINUTES = 10
 EQUATION_TOLERANCE = 20e-6
 
 
-class BenchError(Exception):
-    pass
-
-
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the model bench runs under signoff")
-    return value
+    return command_bench.environment(name, "model")
 
 
 def write_deck(template, path, substitutions):
     text = template
     for key, value in substitutions.items():
         text = text.replace(f"@{key}@", str(value))
-    leftover = [line for line in text.splitlines() if "@" in line and not line.startswith("*")]
+    # ngspice's own @device[parameter] references stay
+    leftover = [line for line in text.splitlines() if re.search(r"@[A-Z_]+@", line) and not line.startswith("*")]
     if leftover:
         raise BenchError(f"{path.name}: unfilled placeholder in {leftover[0]!r}")
     path.write_text(text)
 
 
 def ngspice(deck, directory):
-    log = deck.with_suffix(".log")
-    try:
-        completed = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=directory,
-                                   stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
-                                   timeout=NGSPICE_MINUTES * 60)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name} ran past {NGSPICE_MINUTES} minutes") from None
-    text = log.read_text(errors="replace") if log.exists() else ""
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
-    if completed.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {completed.returncode}"
-        raise BenchError(f"{deck.name}: {reason} (see {log})")
+    return command_bench.ngspice(deck, directory, NGSPICE_MINUTES)
 
 
-def tc_deck(header, netlist):
+def pin_gains(code):
+    # trim_pins.sp drives each pin through a source whose gain is the bit
+    return [f"alter @e.xtrim.e{3 - index}[gain]={bit}" for index, bit in enumerate(trim_bits(code))]
+
+
+def trim_runs():
+    lines = []
+    for name, code in TRIM_ENDS.items():
+        lines += pin_gains(code)
+        lines += [f"dc iq {I_LOW} {I_HIGH} {I_HIGH - I_LOW} temp -40 125 5", f"set plot_{name} = $curplot"]
+    return "\n".join(lines + pin_gains(0))
+
+
+def trim_taps():
+    return "\n".join(f"let tap_a_{name} = {{$plot_{name}}}.v(rta) / {V_NODE}" for name in TRIM_ENDS)
+
+
+def tc_deck(header, netlist, code=0):
     # the tc row's own deck, with the models and cells that signoff hands a command
     lines = (ROOT / "benches" / "tc.sp").read_text().splitlines()
     top = ".include ../spice/tacref.spice"
     if top not in lines:
         raise BenchError(f"benches/tc.sp no longer holds {top!r}")
-    body = [f".include {ROOT}/spice/tacref.spice" if line == top else line for line in lines[1:]]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    default = ".param code=0"
+    if lines.count(default) != 1:
+        raise BenchError(f"benches/tc.sp does not hold {default!r} once")
+    lines[lines.index(default)] = f".param code={code}"
+    return command_bench.deck_text(lines, ROOT / "benches", header, netlist)
 
 
 def temperature_grid(data, scale="temp-sweep"):
@@ -95,7 +99,8 @@ def temperature_grid(data, scale="temp-sweep"):
 
 def fit_blocks(data):
     # two currents (inner) at each temperature (outer)
-    names = ("vbe1", "vbe2", "rs_a", "rs_b", "r2", "tap_a", "tap_b", "rout")
+    ends = tuple(f"tap_a_{name}" for name in TRIM_ENDS)
+    names = ("vbe1", "vbe2", "rs_a", "rs_b", "r2", "tap_a", "tap_b", "rout") + ends
     require(data, *names)
     temp_c = np.arange(TEMPERATURE_LOW, TEMPERATURE_HIGH + 1.0, TEMPERATURE_STEP)
     if data["vbe1"].size != 2 * temp_c.size:
@@ -118,6 +123,14 @@ def fit_blocks(data):
         quality[f"{name}_worst"] = resistor["worst"]
     for name in ("tap_a", "tap_b"):
         parameters[name] = float(np.interp(TNOM, temp_c, table[name][:, 0]))
+
+    # one step of the A tap, from the end codes and code 0 at each temperature
+    step = fit_step([*TRIM_ENDS.values(), 0], [table[name][:, 0] for name in ends] + [table["tap_a"][:, 0]])
+    parameters["delta"] = float(np.interp(TNOM, temp_c, step["delta"]))
+    quality["delta_low_temp"] = float(step["delta"][0])
+    quality["delta_high_temp"] = float(step["delta"][-1])
+    quality["delta_span"] = float(np.ptp(step["delta"]) / abs(parameters["delta"]))
+    quality["delta_line_worst"] = step["worst"]
     parameters["vos"] = 0.0
     parameters["copy_a"] = 1.0
     parameters["copy_vref"] = 1.0
@@ -182,15 +195,32 @@ def model_card(parameters):
     return "\n+ ".join(f"{name}={value:.12g}" for name, value in parameters.items())
 
 
+def transistor_run(directory, header, netlist, name, code):
+    # tc.sp writes tc.dat, so each code's table is moved aside before the next run
+    table = directory / "tc.dat"
+    table.unlink(missing_ok=True)
+    deck = directory / f"transistors{name}.sp"
+    deck.write_text(tc_deck(header, netlist, code))
+    ngspice(deck, directory)
+    if name:
+        table = table.rename(directory / f"tc{name}.dat")
+    data = read_wrdata(table)
+    require(data, "vref")
+    return data
+
+
 def main():
     directory = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     model_dir = ROOT / "model"
+    benches = (ROOT / "benches").resolve()
 
-    substitutions = {"HEADER": header, "NETLIST": netlist, "I_LOW": I_LOW, "I_HIGH": I_HIGH,
+    substitutions = {"HEADER": header, "NETLIST": netlist, "BENCHES": benches, "I_LOW": I_LOW, "I_HIGH": I_HIGH,
                      "I_STEP": I_HIGH - I_LOW, "V_NODE": V_NODE, "V_R2": V_R2, "V_OUT": V_OUT, "V_LOW": V_LOW}
-    write_deck((model_dir / "blocks.sp").read_text(), directory / "blocks.sp", substitutions)
+    write_deck((model_dir / "blocks.sp").read_text(), directory / "blocks.sp",
+               substitutions | {"TRIM_RUNS": trim_runs(), "TRIM_TAPS": trim_taps(),
+                                "TRIM_NAMES": " ".join(f"tap_a_{name}" for name in TRIM_ENDS)})
     ngspice(directory / "blocks.sp", directory)
     temp_c, parameters, quality = fit_blocks(read_wrdata(directory / "blocks.dat"))
 
@@ -210,44 +240,59 @@ def main():
     quality["vos_spread"] = float(np.ptp(offsets))
 
     write_deck((model_dir / "behaviour.sp").read_text(), directory / "behaviour.sp",
-               {"HEADER": header, "PARAMETERS": model_card(parameters)})
-    (directory / "transistors.sp").write_text(tc_deck(header, netlist))
+               {"HEADER": header, "BENCHES": benches, "PARAMETERS": model_card(parameters),
+                "CODE_LOW": TRIM_ENDS["low"], "CODE_HIGH": TRIM_ENDS["high"]})
     ngspice(directory / "behaviour.sp", directory)
-    ngspice(directory / "transistors.sp", directory)
-
     behaviour = read_wrdata(directory / "behaviour.dat")
-    transistors = read_wrdata(directory / "tc.dat")
-    require(behaviour, "vref")
-    require(transistors, "vref")
-    if not (np.array_equal(temp_c, temperature_grid(behaviour))
-            and np.array_equal(temp_c, temperature_grid(transistors, "temperature"))):
-        raise BenchError("the model and the transistors ran on different temperature grids")
-    check_working_point(transistors["vref"], scale=temp_c)
-    vref_model, vref_transistors = behaviour["vref"], transistors["vref"]
+    if not np.array_equal(temp_c, temperature_grid(behaviour)):
+        raise BenchError("the model ran on another temperature grid")
+
+    # code 0 last, so that tc.dat is the tc row's own table
+    codes = {f"_{name}": code for name, code in TRIM_ENDS.items()} | {"": 0}
+    require(behaviour, *(f"vref{name}" for name in codes))
+    model = {name: behaviour[f"vref{name}"] for name in codes}
 
     # the simulator and the equations must agree, or the card did not reach the model
-    equations = reference_voltage(temp_c, parameters)
-    loaded = float(np.max(np.abs(equations - vref_model)))
+    loaded = max(float(np.max(np.abs(reference_voltage(temp_c, parameters, code) - model[name])))
+                 for name, code in codes.items())
     if loaded > EQUATION_TOLERANCE:
         raise BenchError(f"the simulated model is {loaded * 1e6:.3g} uV off its own equations")
 
-    table = np.column_stack([temp_c, vref_transistors, vref_model])
-    np.savetxt(directory / "model.dat", table, fmt="%.10g", header="temp vref_transistors vref_model",
-               comments="")
+    transistors = {}
+    for name, code in codes.items():
+        data = transistor_run(directory, header, netlist, name, code)
+        if not np.array_equal(temp_c, temperature_grid(data, "temperature")):
+            raise BenchError(f"the transistors at code {code} ran on another temperature grid")
+        check_working_point(data["vref"], scale=temp_c)
+        transistors[name] = data["vref"]
+
+    order = ("", "_low", "_high")
+    columns = [temp_c] + [values for name in order for values in (transistors[name], model[name])]
+    names = " ".join(f"vref_transistors{name} vref_model{name}" for name in order)
+    np.savetxt(directory / "model.dat", np.column_stack(columns), fmt="%.10g", header=f"temp {names}", comments="")
     (directory / "parameters.json").write_text(json.dumps({"parameters": parameters, "quality": quality},
                                                           indent=1) + "\n")
 
+    def error_mv(name):
+        return float(np.max(np.abs(model[name] - transistors[name])) * 1e3)
+
     figures = {
-        "vref_err_mv": float(np.max(np.abs(vref_model - vref_transistors)) * 1e3),
-        "vref_v": float(np.interp(27.0, temp_c, vref_model)),
-        "vref_tc_ppm": box_tc_ppm(temp_c, vref_model),
-        "transistor_vref_tc_ppm": box_tc_ppm(temp_c, vref_transistors),
+        "vref_err_mv": error_mv(""),
+        "vref_err_low_mv": error_mv("_low"),
+        "vref_err_high_mv": error_mv("_high"),
+        "vref_v": float(np.interp(27.0, temp_c, model[""])),
+        "vref_low_v": float(np.interp(27.0, temp_c, model["_low"])),
+        "vref_high_v": float(np.interp(27.0, temp_c, model["_high"])),
+        "vref_tc_ppm": box_tc_ppm(temp_c, model[""]),
+        "transistor_vref_tc_ppm": box_tc_ppm(temp_c, transistors[""]),
         "equation_err_uv": loaded * 1e6,
         "pnp_fit_rms_mv": max(quality["q1_rms_mv"], quality["q2_rms_mv"]),
         "area_ratio": float(area_ratio(27.0, parameters)),
         "amplifier_offset_uv": parameters["vos"] * 1e6,
         "copy_vref": parameters["copy_vref"],
         "copy_a": parameters["copy_a"],
+        "tap_step_ppm": parameters["delta"] * 1e6,
+        "tap_step_span_pct": quality["delta_span"] * 100,
     }
     print("\n".join(format_figures(figures)))
 

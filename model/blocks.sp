@@ -1,6 +1,7 @@
 tacref model fit, block runs over temperature
 .include @HEADER@
 .include @NETLIST@
+.include @BENCHES@/trim_pins.sp
 
 vsup vdd 0 {vdd}
 
@@ -12,8 +13,9 @@ iq 0 feed @I_LOW@
 vfeed feed a 0
 fq2 0 c vfeed 1
 
-* resistor strings at the core's node voltages
-xrnet ra rb rc rta rtb 0 tacref_rnet
+* resistor strings at the core's node voltages, trim pins through 10 kohm from code 0
+xrnet ra rb rc rta rtb 0 trim3 trim2 trim1 trim0 vdd tacref_rnet
+xtrim vdd trim3 trim2 trim1 trim0 trim_pins code=0
 vra ra 0 @V_NODE@
 vrb rb 0 @V_NODE@
 vrc rc 0 @V_R2@
@@ -22,6 +24,10 @@ vrout rvref 0 @V_OUT@
 
 .control
 save v(a) v(c) v(rta) v(rtb) i(vra) i(vrb) i(vrc) i(vrout)
+
+* the A tap at each end code, then code 0, whose plot holds every vector. The code changes through the
+* gains of the pin drivers, so the circuit is never parsed again within a sample
+@TRIM_RUNS@
 dc iq @I_LOW@ @I_HIGH@ @I_STEP@ temp -40 125 5
 let vbe1 = v(a)
 let vbe2 = v(c)
@@ -30,9 +36,10 @@ let rs_b = @V_NODE@ / (-i(vrb) - i(vrc))
 let r2 = (@V_NODE@ - @V_R2@) / i(vrc)
 let tap_a = v(rta) / @V_NODE@
 let tap_b = v(rtb) / @V_NODE@
+@TRIM_TAPS@
 let rout = @V_OUT@ / (-i(vrout))
 set wr_singlescale
 set wr_vecnames
-wrdata blocks.dat vbe1 vbe2 rs_a rs_b r2 tap_a tap_b rout
+wrdata blocks.dat vbe1 vbe2 rs_a rs_b r2 tap_a tap_b @TRIM_NAMES@ rout
 .endc
 .end

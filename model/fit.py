@@ -14,6 +14,14 @@ CELSIUS_ZERO = 273.15
 TNOM = 27.0
 MIN_POINTS = 5
 
+# TRIM[3:0], two's complement
+TRIM_BITS = 4
+TRIM_CODES = range(-2 ** (TRIM_BITS - 1), 2 ** (TRIM_BITS - 1))
+# logic threshold width of tacref.va (vsmooth)
+LOGIC_SMOOTH = 0.05
+# a step under this share of the string means the pins never reached the tap tree
+MIN_STEP = 1e-6
+
 
 class FitError(Exception):
     pass
@@ -97,12 +105,59 @@ def fit_resistor(temp_c, values):
     return {"r0": float(c0), "tc1": float(c1 / c0), "tc2": float(c2 / c0), "worst": relative}
 
 
+def trim_bits(code):
+    # TRIM3 first, as the pins are ordered
+    if int(code) != code or code not in TRIM_CODES:
+        raise FitError(f"trim code {code} is outside {TRIM_CODES.start} to {TRIM_CODES.stop - 1}")
+    word = int(code) % 2 ** TRIM_BITS
+    return [(word >> bit) & 1 for bit in reversed(range(TRIM_BITS))]
+
+
+def decode_trim(pins, supply, smooth=LOGIC_SMOOTH):
+    # as tacref.va reads the pins: each bit at half the supply, the MSB weighing -8
+    levels = [0.5 * (1.0 + np.tanh((np.asarray(pin, dtype=float) - 0.5 * supply) / smooth)) for pin in pins]
+    if len(levels) != TRIM_BITS:
+        raise FitError(f"{len(levels)} trim pins, not {TRIM_BITS}")
+    weights = [-2 ** (TRIM_BITS - 1)] + [2 ** bit for bit in reversed(range(TRIM_BITS - 1))]
+    return sum(weight * level for weight, level in zip(weights, levels))
+
+
+def tap_at_code(parameters, code):
+    if not code:
+        return parameters["tap_a"]
+    return parameters["tap_a"] + code * parameters["delta"]
+
+
+def fit_step(codes, taps):
+    # straight line of the A tap against the code at each temperature; the slope is delta
+    codes = [float(code) for code in codes]
+    if len(codes) < 2 or len(set(codes)) != len(codes) or len(taps) != len(codes):
+        raise FitError("the step fit needs the tap at two distinct codes or more")
+    try:
+        taps = np.array([np.asarray(tap, dtype=float) for tap in taps])
+    except ValueError:
+        raise FitError("the taps at each code must cover the same temperatures") from None
+    if taps.ndim == 1:
+        taps = taps[:, np.newaxis]
+    if not np.all(np.isfinite(taps)):
+        raise FitError("non-finite tap in the step fit")
+    if np.any(taps <= 0) or np.any(taps > 1):
+        raise FitError("a tap lies outside its string")
+    codes = np.array(codes)
+    centred = codes - codes.mean()
+    slope = centred @ (taps - taps.mean(axis=0)) / (centred @ centred)
+    if np.max(np.abs(slope)) < MIN_STEP:
+        raise FitError("the A tap does not move with the trim code")
+    line = taps.mean(axis=0) + np.outer(centred, slope)
+    return {"delta": slope, "worst": float(np.max(np.abs(taps - line)))}
+
+
 def junctions(parameters):
     return [{"is0": parameters[f"is{unit}"], "eg": parameters[f"eg{unit}"], "xti": parameters[f"xti{unit}"],
              "nf": parameters[f"nf{unit}"]} for unit in ("1", "2")]
 
 
-def core_solution(temp_c, parameters, passes=12):
+def core_solution(temp_c, parameters, passes=12, code=0):
     # the amplifier holds tap_a V(A) - tap_b V(B) at its offset; Q1 takes the first branch
     # less its string's share, Q2 the second branch less its own, and dVBE drops across R2;
     # every term moves with the currents only through a logarithm, so a few passes settle it
@@ -110,7 +165,8 @@ def core_solution(temp_c, parameters, passes=12):
     r2 = resistance(temp_c, parameters["r2"], parameters["r2_tc1"], parameters["r2_tc2"])
     rs_a = resistance(temp_c, parameters["rs_a"], parameters["rs_a_tc1"], parameters["rs_a_tc2"])
     rs_b = resistance(temp_c, parameters["rs_b"], parameters["rs_b_tc1"], parameters["rs_b_tc2"])
-    tap_a, tap_b, vos, copy_a = (parameters[name] for name in ("tap_a", "tap_b", "vos", "copy_a"))
+    tap_b, vos, copy_a = (parameters[name] for name in ("tap_b", "vos", "copy_a"))
+    tap_a = tap_at_code(parameters, code)
 
     vt = thermal_voltage(temp_c)
     is1 = saturation_current(temp_c, q1["is0"], q1["eg"], q1["xti"], q1["nf"])
@@ -138,12 +194,12 @@ def area_ratio(temp_c, parameters):
     return np.exp(dvbe / (q1["nf"] * thermal_voltage(temp_c)))
 
 
-def branch_current(temp_c, parameters):
-    return core_solution(temp_c, parameters)["branch"]
+def branch_current(temp_c, parameters, code=0):
+    return core_solution(temp_c, parameters, code=code)["branch"]
 
 
-def reference_voltage(temp_c, parameters):
+def reference_voltage(temp_c, parameters, code=0):
     # the model's equations as in tacref.va, for studies that need no simulator
     rout = resistance(temp_c, parameters["rout"], parameters["rout_tc1"], parameters["rout_tc2"])
-    return parameters["copy_vref"] * branch_current(temp_c, parameters) * rout
+    return parameters["copy_vref"] * branch_current(temp_c, parameters, code) * rout
 

@@ -1,13 +1,13 @@
 * tacref top level, leaves from build/netlist
-.subckt tacref VDD VSS EN RANGE VREF IOUT
-xloops VDD VSS EN RANGE VREF IOUT G G GC4 GC4 tacref_loops
+.subckt tacref VDD VSS EN RANGE TRIM3 TRIM2 TRIM1 TRIM0 VREF IOUT
+xloops VDD VSS EN RANGE TRIM3 TRIM2 TRIM1 TRIM0 VREF IOUT G G GC4 GC4 tacref_loops
 .ends
 
 * the loops' amplifier outputs (GOTA, GREP) come out apart from what they drive, so benches can break them
-.subckt tacref_loops VDD VSS EN RANGE VREF IOUT GOTA G GREP GC4
+.subckt tacref_loops VDD VSS EN RANGE TRIM3 TRIM2 TRIM1 TRIM0 VREF IOUT GOTA G GREP GC4
 xcore VDD VSS G VCP NB A B C VREF IOUT RANGE GREP GC4 tacref_core
 xota VDD VSS TB TA GOTA NB tacref_ota
-xrnet A B C TA TB VSS tacref_rnet
+xrnet A B C TA TB VSS TRIM3 TRIM2 TRIM1 TRIM0 VDD tacref_rnet
 xrout VREF VSS tacref_rout
 xbias VDD VSS EN G VCP NB tacref_bias
 xsu VDD VSS EN G A tacref_startup

@@ -17,7 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.append(str(MEAS))
 
-SCRIPTS = ["tc", "copy_error", "psrr", "loop", "startup", "func", "noise"]
+SCRIPTS = ["tc", "copy_error", "psrr", "loop", "startup", "func", "noise", "vref_trim"]
 
 
 def _load(name):

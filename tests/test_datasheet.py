@@ -12,10 +12,11 @@ GENERATOR = ROOT / "doc" / "datasheet.py"
 
 # each report and values.csv is trimmed from the run of its configuration: the spec figures, items and
 # stretch notes (and the faults of tacref), and one value a row (three for vref_tc); tacref keeps every
-# tenth point of its tt noise_vref.dat
+# tenth point of its tt noise_vref.dat. The trim rows of tacref come from signoff sim runs of the trim
+# bench on the same netlists, at the three corners and over 40 samples at slow_cold
 CASE = CASES / "datasheet"
 REPORT = CASE / "tacref"
-LABEL = "extracted tacref_core, tacref_ota, tacref_rout, tacref_bias and tacref_startup (C)"
+LABEL = "extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C)"
 
 
 @pytest.fixture(scope="module")

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -155,6 +156,77 @@ def test_unequal_taps_act_like_an_offset():
     assert taps["iq2"] == pytest.approx(offset["iq2"], rel=1e-4)
 
 
+def test_trim_pins_decode_as_twos_complement():
+    assert fit.trim_bits(-8) == [1, 0, 0, 0]
+    assert fit.trim_bits(7) == [0, 1, 1, 1]
+    assert fit.trim_bits(-1) == [1, 1, 1, 1]
+    assert fit.decode_trim([1.8, 0.0, 0.0, 0.0], 1.8) == pytest.approx(-8.0, abs=1e-9)
+    assert fit.decode_trim([0.0, 1.8, 1.8, 1.8], 1.8) == pytest.approx(7.0, abs=1e-9)
+    assert fit.decode_trim([1.5, 0.0, 1.5, 0.0], 1.5) == pytest.approx(-6.0, abs=1e-9)
+    # every pin at half the supply reads half of each bit
+    assert fit.decode_trim([0.9] * 4, 1.8) == pytest.approx(-0.5, abs=1e-12)
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.trim_bits(8)
+
+
+def test_trim_code_round_trip():
+    for code in fit.TRIM_CODES:
+        pins = [1.95 * bit for bit in fit.trim_bits(code)]
+        assert fit.decode_trim(pins, 1.95) == pytest.approx(code, abs=1e-9)
+
+
+def test_tap_at_code_by_hand():
+    parameters = ideal_parameters(delta=4e-4)
+    assert fit.tap_at_code(parameters, -8) == pytest.approx(0.9568, abs=1e-12)
+    assert fit.tap_at_code(parameters, 7) == pytest.approx(0.9628, abs=1e-12)
+    assert fit.tap_at_code(ideal_parameters(), 0) == 0.96
+
+
+def test_code_acts_as_an_offset_of_the_a_tap():
+    # tap_a + c delta gives V(B) = (tap_a + c delta) V(A) / tap_b, which an offset of
+    # -c delta V(A) at code 0 gives as well
+    parameters = ideal_parameters(delta=4e-4)
+    trimmed = fit.core_solution(27.0, parameters, code=-8)
+    vos = -(-8 * 4e-4) * float(trimmed["va"])
+    offset = fit.core_solution(27.0, ideal_parameters(vos=vos))
+    assert trimmed["iq2"] == pytest.approx(offset["iq2"], rel=1e-9)
+
+
+def test_positive_code_raises_vref_with_a_positive_step():
+    parameters = ideal_parameters(delta=4e-4)
+    low, zero, high = (float(fit.reference_voltage(27.0, parameters, code)) for code in (-8, 0, 7))
+    assert low < zero < high
+
+
+def test_step_fit_on_a_straight_line():
+    # a step that drifts by 1e-4 over temperature, read at three codes in either order
+    step = 4.67e-4 * (1 + 1e-6 * (TEMPERATURE - 27))
+    codes = [-8, 0, 7]
+    taps = [0.9557 + code * step for code in codes]
+    result = fit.fit_step(codes, taps)
+    assert result["delta"] == pytest.approx(step, rel=1e-9)
+    assert result["worst"] < 1e-12
+    backwards = fit.fit_step(codes[::-1], taps[::-1])
+    assert backwards["delta"] == pytest.approx(step, rel=1e-9)
+    assert fit.fit_step([7, -8], [taps[2], taps[0]])["delta"] == pytest.approx(step, rel=1e-9)
+
+
+def test_step_fit_rejects_bad_input():
+    taps = [np.full(TEMPERATURE.size, 0.95), np.full(TEMPERATURE.size, 0.96)]
+    with pytest.raises(fit.FitError, match="does not move"):
+        fit.fit_step([0, 7], [taps[0], taps[0]])
+    with pytest.raises(fit.FitError, match="distinct"):
+        fit.fit_step([7, 7], taps)
+    with pytest.raises(fit.FitError, match="same temperatures"):
+        fit.fit_step([0, 7], [taps[0], taps[1][:-1]])
+    with pytest.raises(fit.FitError, match="outside its string"):
+        fit.fit_step([0, 7], [taps[0], taps[1] + 0.1])
+    bad = taps[1].copy()
+    bad[4] = np.nan
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.fit_step([0, 7], [taps[0], bad])
+
+
 def test_box_tc_on_a_parabola():
     vref = 0.5 + 1e-7 * (TEMPERATURE - 40) ** 2
     expected = 7.225e-4 / (0.50024125 * 165) * 1e6
@@ -162,6 +234,7 @@ def test_box_tc_on_a_parabola():
 
 
 PAIRED = ("i-sweep", "vbe1", "vbe2")
+STEP = 4.67e-4
 
 
 def block_columns():
@@ -175,6 +248,8 @@ def block_columns():
         columns[name] = value * (1 + 4.9e-4 * (TEMPERATURE - 27))
     columns["tap_a"] = np.full(TEMPERATURE.size, 47 / 49)
     columns["tap_b"] = np.full(TEMPERATURE.size, 46 / 48)
+    columns["tap_a_low"] = columns["tap_a"] - 8 * STEP
+    columns["tap_a_high"] = columns["tap_a"] + 7 * STEP
     # two currents at each temperature, the current the inner sweep
     return {name: np.repeat(values, 2) if name not in PAIRED else values for name, values in columns.items()}
 
@@ -189,6 +264,8 @@ def test_block_fit_reads_back_eight_units(write_wrdata):
     assert parameters["rs_b"] == pytest.approx(247.4e3, rel=1e-9)
     assert parameters["tap_a"] == pytest.approx(47 / 49)
     assert parameters["tap_b"] == pytest.approx(46 / 48)
+    assert parameters["delta"] == pytest.approx(STEP, rel=1e-9)
+    assert quality["delta_span"] < 1e-9
     assert quality["q2_rms_mv"] < 1e-6
 
 
@@ -197,6 +274,34 @@ def test_block_fit_fails_on_a_missing_vector(write_wrdata):
     del columns["r2"]
     data = read_wrdata(write_wrdata("blocks.dat", columns))
     with pytest.raises(DataError, match="r2"):
+        bench.fit_blocks(data)
+
+
+def test_block_fit_fails_without_an_end_code(write_wrdata):
+    columns = block_columns()
+    del columns["tap_a_low"]
+    data = read_wrdata(write_wrdata("blocks.dat", columns))
+    with pytest.raises(DataError, match="tap_a_low"):
+        bench.fit_blocks(data)
+
+
+def test_block_fit_fails_on_a_garbled_end_code(write_wrdata):
+    path = write_wrdata("blocks.dat", block_columns())
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("tap_a_high")
+    row = lines[5].split()
+    row[column] = "9.5e-01.3"
+    lines[5] = " " + " ".join(row)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError, match="line 6"):
+        read_wrdata(path)
+
+
+def test_block_fit_fails_when_the_pins_do_not_reach_the_tap(write_wrdata):
+    columns = block_columns()
+    columns["tap_a_low"] = columns["tap_a_high"] = columns["tap_a"]
+    data = read_wrdata(write_wrdata("blocks.dat", columns))
+    with pytest.raises(fit.FitError, match="does not move"):
         bench.fit_blocks(data)
 
 
@@ -222,10 +327,28 @@ def test_bench_refuses_to_run_outside_signoff(tmp_path):
 
 def test_trim_picks_the_code_that_meets_the_target():
     import trim
-    parameters = ideal_parameters()
-    target = float(fit.reference_voltage(27.0, trim.trimmed(parameters, 1 + 3 * 0.01)))
-    assert trim.trim_code(parameters, 0.01, target) == 3
-    assert trim.trim_code(parameters, 0.01, target + 1.0) == 2 ** (trim.BITS - 1) - 1
+    parameters = ideal_parameters(delta=4e-4)
+    target = float(fit.reference_voltage(27.0, parameters, 3))
+    assert trim.trim_code(parameters, target) == 3
+    assert trim.trim_code(parameters, target + 1.0) == 7
+    assert trim.trim_code(parameters, target - 1.0) == -8
+
+
+def test_trim_reads_the_error_of_the_model_swing(tmp_path):
+    import trim
+    run = tmp_path / "tt_sample_0"
+    run.mkdir()
+    (run / "parameters.json").write_text(json.dumps({"parameters": ideal_parameters(delta=4e-4)}))
+    header = "temp vref_transistors vref_model vref_transistors_low vref_model_low vref_transistors_high vref_model_high"
+    rows = [f"{temp:g} 0.501 0.5012 0.488 0.4877 0.514 0.5145" for temp in TEMPERATURE]
+    (run / "model.dat").write_text("\n".join([header] + rows) + "\n")
+    samples, transistors, errors, missing = trim.read_samples(tmp_path)
+    assert missing == [] and len(samples) == 1
+    assert transistors[0] == pytest.approx(0.501)
+    # swings from code 0: model -13.5 and +13.3 mV, transistors -13.0 and +13.0 mV
+    assert errors[0][0] == 0.0
+    assert errors[0][-8] == pytest.approx(0.5e-3)
+    assert errors[0][7] == pytest.approx(0.3e-3)
 
 
 def test_trim_study_fails_without_sample_runs(tmp_path):

@@ -631,19 +631,31 @@ follows the faulted transistors within 0.17 mV.
 
 ## PTAT ratio trim study
 
-`make trim` (40 mismatch samples at each corner, model fitted from each sample's block runs,
-`doc/trim.md`) shows what a one-temperature trim of the PTAT ratio, which a later release adds,
-leaves of the VREF spread. The model's untrimmed sigma at 27 C is 2.57 mV at slow_cold against
-2.99 mV for the transistors of the same seeds, so it carries most but not all of the spread.
+`make trim` trims the model of each mismatch sample at 27 C to the code nearest 0.500 V and reads it
+from -40 to 125 C (`doc/trim.md`). The first study, made before the trim was built, scaled the PTAT
+term, whose correction grows with temperature, while the tap's correction follows VBE1 and shrinks
+(T3), so its figures over temperature did not carry over. The study now uses the model's own tap
+with the step fitted from tacref_rnet, on the netlists with every leaf drawn, over 40 samples at
+slow_cold and tt and 10 at fast_hot (the fast_hot set was cut to 10 to fit the time of the run).
 
-A 4-bit trim in 0.5% steps at 27 C takes the sigma at 27 C to 0.34 mV at every corner, but over
--40 to 125 C samples still stand up to 4.2 to 5.6 mV off their target, and the mean TC rises from
-27.7 ppm/C to 33 ppm/C (target 0.5033 V) or 41 ppm/C (target 0.500 V). Only the offsets that act
-like a change of dVBE (OTA1's offset, the branch ratio) are removed by a PTAT trim without a tilt.
-Scale errors, such as Rout against the CTAT strings, are traded for a slope, so a single-point PTAT
-trim should aim at the untrimmed VREF of the typical corner and not at 0.500 V. A full-range spread
-much below 5 mV would need a second trim, of the CTAT share or at a second temperature, which the
-study does not cover.
+At slow_cold the model and the trim bench on transistors (the clean-clone run, 40 samples, the same
+seeds) agree. Both sigmas here are taken over the 40 samples without the sample correction, as
+`doc/trim.md` takes them; elsewhere the notes give the sample sigma (3.01 mV untrimmed):
+
+| figure, slow_cold | model (make trim) | transistors (trim bench) |
+|---|---|---|
+| untrimmed sigma at 27 C | 3.08 mV | 2.97 mV |
+| trimmed sigma at 27 C | 0.44 mV | 0.46 mV |
+| codes used | -4 to +3 | -4 to +3 |
+| worst off 0.500 V at 27 C | 0.77 mV | 0.77 mV |
+| worst off 0.500 V, -40 to 125 C | 0.74% | 0.69% |
+| mean TC, trimmed | 32.1 ppm/C (1 C steps) | 28.4 ppm/C (15 C steps) |
+
+The model's untrimmed sigma comes from blocks fitted each from its own instance, so a model sample
+does not share its draws with the transistor sample of the same seed, and only the statistics
+compare. The model's mean TC rises from 27.3 ppm/C untrimmed to 32.1 ppm/C trimmed at slow_cold,
+because each code away from 0 adds its share of VBE1's slope. No sample at any corner needs an end
+code, and every one stays within 0.80% of 0.500 V from -40 to 125 C.
 
 ## Start-up time near its limit
 
@@ -871,6 +883,192 @@ block extracted with capacitance only, its wires carrying at most 3.7 kohm on EN
 elsewhere against RB's 114 kohm. With the amplifier and the start-up extracted with wire resistance
 the operating points were right, but each took about a minute, so those two keep capacitance only
 there as well, and `signoff/pending` lists all three.
+
+## PTAT ratio trim
+
+The trim pins TRIM3 to TRIM0 carry a two's complement code from -8 to +7, and all pins low is the
+untrimmed design. The code moves OTA1's TA input along the A string, so it trims the share of the
+PTAT term as an offset of OTA1 would, and VREF moves by about 1.53 mV a code at 27 C. Each CTAT
+string is R1 (2 units), one unit cut into three thirds of three units in parallel (P to Q to S to
+R), and R3 (46 units). A side ladder of 15 single units lies across each of the first two thirds,
+so the ladders' nodes stand 1/46 of a unit apart on both sides of Q, the joint of the two thirds,
+which is code 0. Both strings are built alike, so they keep the same resistance, material and drift
+at every code. A binary tree of transmission gates (nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt
+8/0.35), one level a bit with its own inverter, joins the selected node of the A string to TA, and
+TB reaches Q of the B string through four gates held on, each four times as wide. No gate carries
+DC current, so their resistance stays out of VREF.
+
+Four faults were met on the way.
+
+- A ladder of four units cut into 16 quarter-unit segments, as first planned, moves the tap by a
+  quarter unit, 0.51% of the string, per code. At the tap that is 3.6 mV, and OTA1's offset reaches
+  VREF about 5.2 times over, so one code would have moved VREF by about 17 mV, not 1.7 mV. A step
+  near 1.7 mV needs about 1/45 of a unit, which the side ladders give, since their nodes divide the
+  third of a unit that each shunts. The shunts shorten each string by 0.03 unit, alike on both
+  sides.
+- The first tree sat on TB, with four gates held on in TA. pm_core fell from 58.2 to 45.8 degrees at
+  slow_cold, startup_time_target read 18.3 us at slow_cold with -40 C, and psrr_band 23.5 dB there.
+  In the core loop node B moves about 2.2 times as far as node A for the same change of branch
+  current (R2 and Q2 against Q1 alone), so the amplifier sees the difference of a large signal on TB
+  and a smaller one on TA. A lag at TB turns that difference about 1.85 times as much as the lag
+  itself, while a lag at TA turns it back. The gates reach about 7 kohm each at ss, 1.5 V and -40 C,
+  where the tap sits near 0.78 V, and they feed the gate of OTA1's 400/4 pair. The tree now trims
+  the A tap.
+- With one side ladder of two units in parallel across the first third, code 0 sat on a ladder node
+  9.4 kohm from the string, which alone cost 3 degrees of pm_core and 1 dB of psrr_band at
+  slow_cold. Two ladders meeting at Q put code 0 on a node of the string itself.
+- The untrimmed VREF stood at 0.5033 V at tt, so codes -8 to +7 reached only -9.0 and +14.1 mV
+  around 0.500 V, short of the 3.5 sigma that the range must cover below. Centring through the taps
+  (TA two codes below code 0) brought VREF to 0.5003 V but raised the TC at tt from 22.5 to
+  28.2 ppm/C, because the offset so made follows VBE1 and tilts VREF, and it lowered IOUT by 0.6%.
+  A string of seven units across the last Rout unit (RSH) now scales Rout by 0.99375 instead, which
+  leaves the TC and IOUT as they were and puts VREF at 0.5002 V at tt.
+
+The gates still cost the start-up time and the band rejection at slow_cold a little, and both own
+rows are listed in `signoff/pending` after these attempts (`signoff sim signoff/tacref.toml psrr
+startup loop_core --corner slow_cold`, every leaf but tacref_rnet extracted, code 0):
+
+| taps at code 0 | psrr_band | t_start_us at -40 C | pm_core |
+|---|---|---|---|
+| before the trim | 30.2 dB | 14.03 us | 58.2 deg |
+| on Q, no gates (not a design, a reference) | 30.0 dB | 13.98 us | 57.6 deg |
+| tree on TA, TB straight to Q, 1 pF from Q to TA | 26.6 dB | 13.34 us | 59.4 deg |
+| tree on TA, TB straight to Q, 0.5 pF from TB to VSS | 26.5 dB | 13.36 us | 59.4 deg |
+| as above, 1 pF and 2 pF | 25.8 and 25.0 dB | 15.01 and 15.81 us | 56.4 and 53.4 deg |
+| tree on TA, 10 kohm of poly in TB | 26.7 dB | 15.32 us | 56.3 deg |
+| as above, 20 kohm and 30 kohm | 26.8 and 26.7 dB | 15.77 and 16.12 us | 53.3 and 50.5 deg |
+| tree on TA, four gates on TB as wide as the tree's | 27.3 dB | 15.96 us | 49.5 deg |
+| as above, TB's gates twice as wide | 28.5 dB | 15.53 us | 54.3 deg |
+| as above, TB's gates four times as wide (built) | 29.6 dB | 15.31 us | 56.0 deg |
+| as above, TB's gates five times as wide | 29.8 dB | 15.29 us | not run |
+| as above, TB's gates eight times as wide | 28.8 dB | 15.33 us | 56.1 deg |
+| tree gates 8/0.15 and 16/0.35, TB's four times as wide | 28.9 dB | 14.92 us | 55.6 deg |
+| tree gates 16/0.15 and 8/0.35 | 28.5 dB | 15.04 us | 55.5 deg |
+| built, with 5 pF from Q to TA and to TB | 30.6 dB | 15.36 us | 56.1 deg |
+
+Neither a resistor nor a capacitor at TB gives back the band rejection, while TB's four wide gates
+do, and any lag at TB lengthens the start-up. The table shows a trade between the rows. The wider tree shortens the start-up, whose undershoot
+after the overshoot leaves the 1% window at slow_cold with -40 C, but its gates lower the band
+rejection. A capacitor from Q to TA restores the rejection without helping the start-up, and 5 pF of
+mim would take 2,500 um2. Neither the gates' coupling from VDD (wells or gates moved to a quiet
+source: 29.6 and 29.3 dB) nor the ladder's resistance (a third unit in parallel per step of the first
+ladder: +0.1 dB) sets the rejection.
+
+The tree draws 0.35 nA from the selected ladder node at ff, 1.95 V and 125 C (schematic, junction
+currents of the gates on the path), over the 100 pA of the budget. Through the node's resistance
+of about 20 kohm that moves the tap by about 7 uV and VREF by an estimated 35 uV. The nfet
+junctions of 4 um were kept, because narrower nfets save leakage but leave the pfet alone at
+9.5 kohm at ss, 1.5 V and -40 C.
+
+Every row of the specification and every own row was run again at code 0 with the trim in place
+(the last `signoff run signoff/tacref.toml` of `.ci/run` on a clean clone, every leaf extracted with
+capacitance), against the last run before the trim, in which tacref_rnet was not drawn:
+
+| row | before the trim | code 0 now |
+|---|---|---|
+| vref_tc (worst) | 22.8 ppm/C | 23.0 ppm/C |
+| vref_tc_typ | 22.5 ppm/C | 22.7 ppm/C |
+| copy_err_5u, copy_err_20u | 0.0041%, 0.082% | 0.0041%, 0.082% |
+| mc_start_hold | 1.92% | 1.47% |
+| psrr_dc | 81.8 dB | 81.9 dB |
+| psrr_1mhz | 40.6 dB | 41.3 dB |
+| startup_time (worst) | 14.7 us | 15.4 us |
+| startup_release | 0.013 nA | 0.013 nA |
+| startup_enable | 9.5 us | 9.6 us |
+| supply_current | 47.5 uA | 47.5 uA |
+| func_vref_typ | 0.5033 V | 0.5002 V |
+| func_vref | 0.5011 to 0.5033 V | 0.4980 to 0.5002 V |
+| func_iout_typ, func_iout | 0.996 to 0.999, 0.905 to 1.092 | 0.997 to 0.999, 0.905 to 1.092 |
+| pm_core, pm_repl | 58.2, 51.1 deg | 55.3, 51.1 deg |
+| model_vref | 0.120 mV | 0.141 mV |
+| vref_sigma | 3.55 mV | 3.56 mV |
+| startup_time_target | 14.66 us | 15.43 us, missed |
+| mc_start_time | 15.62 us | 16.03 us |
+| psrr_band | 30.2 dB | 29.4 dB, missed |
+| noise_rms | 122.6 uV | 123.7 uV |
+| noise_1khz | 607.4 nV/rtHz | 606.6 nV/rtHz |
+| noise_100khz | 227.4 nV/rtHz | 233.3 nV/rtHz |
+| release_margin | 35.1 mV | 35.1 mV |
+| release_share (least) | 0.75 | 0.72 |
+
+With the trim in place and every leaf extracted, the start-up was run over 40 mismatch samples at
+both supply ends and both temperature ends. In the same clean-clone run, every sample holds VREF
+within 1.47% at ss, 1.5 V and -40 C (mc_start_hold), within 1.41% at ff, 1.95 V and -40 C
+(mc_start_hold_fast) and starts within 13.1 to 16.0 us at ss, 1.5 V and 125 C (mc_start_time). At
+ff, 1.95 V and 125 C (`signoff sim signoff/tacref.toml startup --corner fast_hot --at temp=125
+--samples 40`) every sample holds VREF within 1.35% and starts within 11.7 to 14.4 us, the release
+comes at 0.68 to 0.80 of the final branch current, and node A clears the replica by at least
+45.4 mV.
+
+The start-up and copy decks read the branch current as the current into a replica of tacref_rnet
+held at the core's node voltages, since the drawn network's devices are renamed by extraction. The
+replica leaves out the current that charges OTA1's inputs while the core comes up, which the reading
+of R1B and R2 by name included, so release_share reads lower (0.71 against 0.75 at tt and 125 C) for
+the same circuit.
+
+The trim search bench (`benches/trim.py`, a command bench through the run's header and netlists)
+steps the code from -8 to +7 at 27 C with alterparam and reset, keeps the code nearest 0.500 V, and
+sweeps -40 to 125 C in 15 C steps at that code, in one ngspice run so that a sample keeps its
+mismatch. Each reset brings back the corner's temperature, so the deck sets 27 C after each one and
+the bench checks the analysis temperatures in the log. In the same run, on nominal devices, every
+corner keeps code 0 (VREF 0.17 to 0.62 mV from 0.500 V), a code moves VREF by 1.566 to 1.569 mV, and
+VREF stays within 0.39% of 0.500 V from -40 to 125 C. Over the 40 samples at slow_cold the untrimmed
+VREF at 27 C spreads by 3.01 mV sigma (-5.2 to +6.7 mV), the trimmed VREF by 0.46 mV (-0.77 to
++0.72 mV) with codes -4 to +3, at least four codes short of either end, and the worst sample stands
+0.69% from 0.500 V over temperature. At the kept code their TC by the box method over the sweep's
+twelve temperatures is 19.3 to 39.4 ppm/C (28.4 ppm/C on average), against 22.0 to 23.0 ppm/C on
+nominal devices at code 0: the trim takes out the offset at 27 C, not the slope that the mismatch
+leaves. The untrimmed TC of the same samples is not measured on transistors.
+
+`model/tacref.va` takes TRIM3 to TRIM0, each read at half the supply like EN and RANGE, as a two's
+complement code, and moves the A tap to tap_a + code x delta inside the equations that carry
+OTA1's offset, so its correction follows VBE1 over temperature. The model bench fits delta from a
+block run of tacref_rnet at codes -8, 0 and +7, setting the code through the gains of the pin
+drivers between three sweeps of one instance, because a second instance would bring its own
+mismatch into a step this small. It reads 444 ppm of the string per code at tt and moves by 0.07%
+from -40 to 125 C. With every leaf drawn (`signoff sim signoff/tacref.toml model --corner
+tt,slow_cold,fast_hot`) the model follows the transistors over temperature within 0.05 to
+0.14 mV at code 0, 0.08 to 0.22 mV at code -8 and 0.04 to 0.20 mV at code +7 (rows model_vref,
+model_vref_trim_low and model_vref_trim_high, at most 2 mV). The swing from code 0 to code -8 is
+1.17 times its 27 C value at -40 C and 0.75 times at 125 C on the transistors, and 1.17 and 0.74
+times in the model.
+
+## Layout of tacref_rnet
+
+`layout/tacref_rnet.tcl` draws tacref_rnet as three rows of res_high_po_1p41 units at 1.89 um pitch,
+each row in its own guard ring on VSS, with the tap tree under them. The A and B strings alternate
+unit by unit in the upper two rows. Each string starts with R1 and its thirds at the left end of
+the middle row, runs to the right, climbs into the top row and returns to VSS at its left end, so
+both strings have 28 units in the middle row and 29 in the top row, and their centroids lie 0.035
+of a pitch apart. R2's five units sit in the middle of the middle row. The bottom row holds the side
+ladders: each string's two ladders are one serpentine of 30 units with Q at its joint, so L2 is L1
+mirrored about Q, and the A and B sets are alike, 31 columns apart. Every ladder node of both sets
+carries the same m3 line, so both see the same metal. Every row ends in two dummies, which takes
+the schematic to 14 dummy units. The tree's 30 gates stand in a regular array under the A ladder,
+its inputs fanned out on eight m2 tracks, and TB's chain (four stages of four tree-size gates in
+parallel) stands under the B ladder beside the four inverters. The cell measures 124.1 x 111.2 um
+(13,801 um2).
+
+`signoff/rnet.toml` extracts the cell with wire resistance and holds the taps' balance at code 0
+(k_A/k_B - 1, at most 50 ppm) and the step per code ((k_A(+7) - k_A(-8)) / 15 / k_B, 0.040 to
+0.050%) from `benches/rnet_tap.sp`, with A and B held at 0.70 V and C at 0.645 V. The last run
+reads 9.4, 8.4 and 3.8 ppm and 0.0467% at tt, slow_cold and fast_hot. `signoff/pex.toml` keeps
+tacref_rnet on capacitance, because Magic's resistance extraction counts each unit's head contacts
+on top of the kit model's head resistance, which lowered VREF by 2.8 mV in the tc deck and took
+7 min 45 s against 57 s.
+
+Four faults were met while drawing it.
+
+- The first DRC run found via pads that left notches against narrower m1, m3 corners that
+  overlapped by less than a line width, and m3 islands under 0.24 um2 at via3 stacks. The bars were
+  widened, the corners extended and the stacks given m3 pads.
+- The first extraction with wire resistance read a balance of -28.5 ppm at tt, because 7.5 ohm of
+  the B port's wire carried R2's current as well as the B string's. R2's feed now leaves B at the
+  port label, and A and B are labelled at the same distance from their strings.
+- The three rows' rings were joined only through the substrate, and are now joined in m3 up both
+  sides.
+- Magic's LU.2 rule failed once the fan-out tracks put the bottom row's ring more than 15 um from
+  the tree's nfets. A substrate tap strip over the gate tracks, joined to that ring, mends it.
 
 ## Crossings and 200 seeds on the final netlists
 
