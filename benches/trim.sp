@@ -24,19 +24,29 @@ set wr_vecnames
 * the first vector of a new plot is its scale, which wrdata writes as the first column
 setplot new
 set search = $curplot
-let code = -8
+let code = 0
 let kept = 0
 let kept_error = 1
+let direction = 1
+let walking = 1
+let low_done = 0
+let high_done = 0
+let more = 1
 
-* code search at 27 C
+* code search at 27 C, as a tester trims: code 0 first, then one code at a time in the direction
+* that brings VREF nearer 0.500 V, until a code lands farther than the one before it (VREF rises
+* with the code, so that one is the nearest; within 1 nV the code nearer zero is kept, as
+* meas/vref_trim.py keeps it), then codes -8 and +7 for the range and the mean step where the walk
+* did not reach them.
 * reset reads the netlist again with the new code, and the sample keeps its mismatch draw. It also
-* brings back the corner's .temp, so the temperature is set after it. The fallback is the 200 us
-* pseudo-transient of tc.sp.
-repeat 16
+* brings back the corner's .temp, so the deck sets the temperature, and the fallback with it, after
+* each reset. The fallback is the pseudo-transient of tc.sp, here of 100 us, which read within
+* 0.04 uV of the 200 us one at each temperature of the sweep at slow_cold
+while more > 0
   set value = "$&code"
   alterparam code=$value
   reset
-  optran 1 1 1 100n 200u 0
+  optran 1 1 1 100n 100u 0
   set temp = 27
   op
   set point = $curplot
@@ -46,20 +56,51 @@ repeat 16
   set appendwrite
   unset wr_vecnames
 
-  * nearest to 0.500 V, and within 1 nV the code nearer zero, as meas/vref_trim.py keeps it
   let error = abs(vref - 0.5)
-  if (error < kept_error - 1n) | (abs(error - kept_error) <= 1n & abs(code) < abs(kept))
-    let kept = code
-    let kept_error = error
+  if code eq -8
+    let low_done = 1
   end
-  let code = code + 1
+  if code eq 7
+    let high_done = 1
+  end
+  if walking > 0
+    if code eq 0
+      let kept_error = error
+      if vref > 0.5
+        let direction = -1
+      end
+    else
+      if error < kept_error - 1n
+        let kept = code
+        let kept_error = error
+      else
+        let walking = 0
+      end
+    end
+    if (code + direction < -8) | (code + direction > 7)
+      let walking = 0
+    end
+  end
+  if walking > 0
+    let code = code + direction
+  else
+    if low_done eq 0
+      let code = -8
+    else
+      if high_done eq 0
+        let code = 7
+      else
+        let more = 0
+      end
+    end
+  end
 end
 
 * temperature sweep at the kept code, 15 C steps
 set value = "$&kept"
 alterparam code=$value
 reset
-optran 1 1 1 100n 200u 0
+optran 1 1 1 100n 100u 0
 setplot new
 set sweep = $curplot
 let temperature = -40

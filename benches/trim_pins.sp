@@ -1,5 +1,6 @@
 * trim pins through 10 kohm from a static two's complement code, -8 to 7; a high pin follows the
-* supply node given, as a pin tied to VDD would
+* supply node given, as a pin tied to VDD would. The gain of each driver is its bit, so a bench may
+* also set a code with alter @e.xtrim.e3[gain] and the rest, without reading the netlist again
 .subckt trim_pins supply trim3 trim2 trim1 trim0 code=0
 .param word={code < 0 ? code + 16 : code}
 e3 drive3 0 supply 0 {floor(word/8)}

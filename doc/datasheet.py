@@ -698,18 +698,23 @@ def plot_trim(curves, target):
 
 
 def trim_lines(corners, steps, untrimmed, trimmed, curves, corner, run):
-    codes = steps[corners[0]][0]
+    # the search runs code 0, its walk and the two range ends, so the table holds the codes that every
+    # corner ran
+    codes = sorted(set.intersection(*(set(steps[name][0].tolist()) for name in corners)))
     lines = ["| code | " + " | ".join(f"VREF at {corner_name}" for corner_name in corners) + " |",
              "|---|" + "---|" * len(corners)]
-    for index, code in enumerate(codes):
-        lines.append(f"| {code:+d} | " + " | ".join(f"{steps[name][1][index]:.5f} V" for name in corners) + " |")
-    step = [np.diff(steps[name][1]).mean() * 1e3 for name in corners]
+    for code in codes:
+        lines.append(f"| {code:+d} | " + " | ".join(f"{steps[name][1][steps[name][0] == code][0]:.5f} V"
+                                                    for name in corners) + " |")
+    step = [(steps[name][1][-1] - steps[name][1][0]) / (steps[name][0][-1] - steps[name][0][0]) * 1e3
+            for name in corners]
     reach = [(steps[name][1][0] - 0.5) * 1e3 for name in corners] + [(steps[name][1][-1] - 0.5) * 1e3 for name in corners]
     kept = sorted({code for code, _, _ in curves})
     worst = max(vref_trim.worst_deviation_pct(vref) for _, _, vref in curves)
     text = (f"TRIM3 to TRIM0 carry a two's complement code, and all pins low (code 0) is the untrimmed design. The "
-            f"table gives VREF at 27 C against the code on nominal devices, from the trim bench of {run}. A code "
-            f"moves VREF by {min(step):.3f} to {max(step):.3f} mV, and codes {codes[0]:+d} to {codes[-1]:+d} reach "
+            f"table gives VREF at 27 C against the code on nominal devices, from the trim bench of {run}, at the "
+            f"codes that its search ran at every corner. A code moves VREF by {min(step):.3f} to {max(step):.3f} mV "
+            f"on average over the range, and codes {codes[0]:+d} to {codes[-1]:+d} reach "
             f"{min(reach):+.1f} to {max(reach):+.1f} mV from 0.500 V. Over the {len(curves)} mismatch samples at "
             f"{corner} of the same run, VREF at 27 C spreads by {np.std(untrimmed, ddof=1) * 1e3:.2f} mV sigma "
             f"untrimmed ({(untrimmed.min() - 0.5) * 1e3:+.2f} to {(untrimmed.max() - 0.5) * 1e3:+.2f} mV) and by "

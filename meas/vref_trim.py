@@ -42,14 +42,31 @@ def worst_deviation_pct(vref, target=TARGET):
 
 
 def code_sweep(data):
+    # the search runs code 0, a walk from it, and the two range ends, each code once, in the order run
     require(data, "code", "vref")
     order = np.argsort(data["code"], kind="stable")
     codes, vref = data["code"][order], data["vref"][order]
-    expected = np.arange(CODE_LOW, CODE_HIGH + 1)
-    if not np.array_equal(codes, expected):
-        listed = ", ".join(f"{code:g}" for code in codes)
-        raise DataError(f"the code search holds codes {listed}, not {CODE_LOW} to {CODE_HIGH} once each")
+    listed = ", ".join(f"{code:g}" for code in codes)
+    if np.any(codes != np.round(codes)) or np.any(np.diff(codes) == 0):
+        raise DataError(f"the code search holds codes {listed}, not whole codes once each")
+    if codes[0] < CODE_LOW or codes[-1] > CODE_HIGH:
+        raise DataError(f"the code search holds codes {listed}, outside {CODE_LOW} to {CODE_HIGH}")
+    missing = [code for code in (CODE_LOW, 0, CODE_HIGH) if code not in codes]
+    if missing:
+        raise DataError(f"the code search holds codes {listed}, without code {missing[0]:+d}")
     return codes.astype(int), vref
+
+
+def check_search(codes, vref, kept):
+    # VREF rises with the code, so the kept code is the nearest of all sixteen once its neighbour
+    # towards 0.500 V ran and lies no nearer; a step that falls breaks the walk's premise
+    if np.any(np.diff(vref) <= 0):
+        raise DataError("VREF does not rise with the code over the codes searched")
+    value = vref[codes == kept][0]
+    neighbour = kept + 1 if value < TARGET else kept - 1
+    if CODE_LOW <= neighbour <= CODE_HIGH and neighbour not in codes:
+        raise DataError(f"the search kept code {kept:+d} without running code {neighbour:+d}, which lies "
+                        f"towards {TARGET:g} V")
 
 
 def temperature_sweep(data):
@@ -84,20 +101,22 @@ def measure(codes_data, sweep_data):
     if kept not in codes or error[codes == kept][0] > error[codes == nearest][0] + TIE:
         raise DataError(f"the deck swept temperature at code {kept}, but code {nearest} lies nearest "
                         f"{TARGET:g} V at 27 C")
+    check_search(codes, vref, kept)
 
     vref_kept = float(vref[codes == kept][0])
     over_temperature = np.append(vref_sweep, vref_kept)
-    steps = np.diff(vref)
+    span = float(vref[codes == CODE_HIGH][0] - vref[codes == CODE_LOW][0])
     figures = {
         "trim_code": kept,
         "vref_trim_err_mv": abs(vref_kept - TARGET) * 1e3,
         "vref_trim_worst_pct": worst_deviation_pct(over_temperature),
-        "trim_step_mv": float(np.mean(steps)) * 1e3,
+        "trim_step_mv": span / (CODE_HIGH - CODE_LOW) * 1e3,
         "vref_untrimmed_mv": (float(vref[codes == 0][0]) - TARGET) * 1e3,
         "trim_code_room": code_room(kept),
         "vref_trim_v": vref_kept,
-        "trim_step_min_mv": float(np.min(steps)) * 1e3,
-        "trim_step_max_mv": float(np.max(steps)) * 1e3,
+        "vref_code_low_v": float(vref[codes == CODE_LOW][0]),
+        "vref_code_high_v": float(vref[codes == CODE_HIGH][0]),
+        "trim_codes_run": int(codes.size),
         "vref_trim_low_v": float(np.min(over_temperature)),
         "vref_trim_high_v": float(np.max(over_temperature)),
     }

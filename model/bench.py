@@ -33,6 +33,10 @@ OFFSET_CLAMP = 20e-3
 TEMPERATURE_LOW = -40.0
 TEMPERATURE_HIGH = 125.0
 TEMPERATURE_STEP = 5.0
+# the transistors at the end codes run on every third temperature of the grid: the swing from
+# code 0 changes smoothly with temperature, and each of those runs costs about a minute with
+# every leaf drawn
+TRIM_TEMPERATURE_STEP = 15.0
 NGSPICE_MINUTES = 10
 
 # the Verilog-A and fit.py evaluate the same equations; more than this means a lost parameter
@@ -75,8 +79,9 @@ def trim_taps():
     return "\n".join(f"let tap_a_{name} = {{$plot_{name}}}.v(rta) / {V_NODE}" for name in TRIM_ENDS)
 
 
-def tc_deck(header, netlist, code=0):
-    # the tc row's own deck, with the models and cells that signoff hands a command
+def tc_deck(header, netlist, code=0, step=None):
+    # the tc row's own deck, with the models and cells that signoff hands a command; a step other
+    # than the deck's own goes in as tc_step, which tc.sp reads
     lines = (ROOT / "benches" / "tc.sp").read_text().splitlines()
     top = ".include ../spice/tacref.spice"
     if top not in lines:
@@ -85,7 +90,17 @@ def tc_deck(header, netlist, code=0):
     if lines.count(default) != 1:
         raise BenchError(f"benches/tc.sp does not hold {default!r} once")
     lines[lines.index(default)] = f".param code={code}"
+    if step is not None:
+        if lines.count(".control") != 1:
+            raise BenchError("benches/tc.sp does not hold one .control section")
+        lines.insert(lines.index(".control") + 1, f"set tc_step = {step:g}")
     return command_bench.deck_text(lines, ROOT / "benches", header, netlist)
+
+
+def coarse_grid(temp_c, step=TRIM_TEMPERATURE_STEP):
+    # the points of the model's grid that a sweep from its low end in the given step meets
+    steps = (temp_c - TEMPERATURE_LOW) / step
+    return np.isclose(steps, np.round(steps), rtol=0, atol=1e-9)
 
 
 def temperature_grid(data, scale="temp-sweep"):
@@ -195,12 +210,12 @@ def model_card(parameters):
     return "\n+ ".join(f"{name}={value:.12g}" for name, value in parameters.items())
 
 
-def transistor_run(directory, header, netlist, name, code):
+def transistor_run(directory, header, netlist, name, code, step=None):
     # tc.sp writes tc.dat, so each code's table is moved aside before the next run
     table = directory / "tc.dat"
     table.unlink(missing_ok=True)
     deck = directory / f"transistors{name}.sp"
-    deck.write_text(tc_deck(header, netlist, code))
+    deck.write_text(tc_deck(header, netlist, code, step))
     ngspice(deck, directory)
     if name:
         table = table.rename(directory / f"tc{name}.dat")
@@ -258,23 +273,30 @@ def main():
     if loaded > EQUATION_TOLERANCE:
         raise BenchError(f"the simulated model is {loaded * 1e6:.3g} uV off its own equations")
 
+    # code 0 on the tc row's grid, the end codes on the coarse one
+    coarse = coarse_grid(temp_c)
+    grids = {name: coarse if name else np.ones(temp_c.size, dtype=bool) for name in codes}
     transistors = {}
     for name, code in codes.items():
-        data = transistor_run(directory, header, netlist, name, code)
-        if not np.array_equal(temp_c, temperature_grid(data, "temperature")):
+        data = transistor_run(directory, header, netlist, name, code, TRIM_TEMPERATURE_STEP if name else None)
+        if not np.array_equal(temp_c[grids[name]], temperature_grid(data, "temperature")):
             raise BenchError(f"the transistors at code {code} ran on another temperature grid")
-        check_working_point(data["vref"], scale=temp_c)
+        check_working_point(data["vref"], scale=temp_c[grids[name]])
         transistors[name] = data["vref"]
 
+    np.savetxt(directory / "model.dat", np.column_stack([temp_c, transistors[""], model[""]]), fmt="%.10g",
+               header="temp vref_transistors vref_model", comments="")
     order = ("", "_low", "_high")
-    columns = [temp_c] + [values for name in order for values in (transistors[name], model[name])]
+    columns = [temp_c[coarse]] + [values for name in order
+                                  for values in (transistors[name][coarse[grids[name]]], model[name][coarse])]
     names = " ".join(f"vref_transistors{name} vref_model{name}" for name in order)
-    np.savetxt(directory / "model.dat", np.column_stack(columns), fmt="%.10g", header=f"temp {names}", comments="")
+    np.savetxt(directory / "model_trim.dat", np.column_stack(columns), fmt="%.10g", header=f"temp {names}",
+               comments="")
     (directory / "parameters.json").write_text(json.dumps({"parameters": parameters, "quality": quality},
                                                           indent=1) + "\n")
 
     def error_mv(name):
-        return float(np.max(np.abs(model[name] - transistors[name])) * 1e3)
+        return float(np.max(np.abs(model[name][grids[name]] - transistors[name])) * 1e3)
 
     figures = {
         "vref_err_mv": error_mv(""),

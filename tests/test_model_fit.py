@@ -340,8 +340,10 @@ def test_trim_reads_the_error_of_the_model_swing(tmp_path):
     run.mkdir()
     (run / "parameters.json").write_text(json.dumps({"parameters": ideal_parameters(delta=4e-4)}))
     header = "temp vref_transistors vref_model vref_transistors_low vref_model_low vref_transistors_high vref_model_high"
-    rows = [f"{temp:g} 0.501 0.5012 0.488 0.4877 0.514 0.5145" for temp in TEMPERATURE]
-    (run / "model.dat").write_text("\n".join([header] + rows) + "\n")
+    rows = [f"{temp:g} 0.501 0.5012 0.488 0.4877 0.514 0.5145" for temp in TEMPERATURE[::3]]
+    (run / "model_trim.dat").write_text("\n".join([header] + rows) + "\n")
+    rows = [f"{temp:g} 0.501 0.5012" for temp in TEMPERATURE]
+    (run / "model.dat").write_text("\n".join(["temp vref_transistors vref_model"] + rows) + "\n")
     samples, transistors, errors, missing = trim.read_samples(tmp_path)
     assert missing == [] and len(samples) == 1
     assert transistors[0] == pytest.approx(0.501)
@@ -355,3 +357,16 @@ def test_trim_study_fails_without_sample_runs(tmp_path):
     import trim
     with pytest.raises(trim.StudyError, match="no sample runs"):
         trim.read_samples(tmp_path)
+
+
+def test_coarse_grid_takes_every_third_point():
+    assert TEMPERATURE[bench.coarse_grid(TEMPERATURE)].tolist() == list(np.arange(-40.0, 126.0, 15.0))
+
+
+def test_end_code_deck_sets_the_coarse_step():
+    deck = bench.tc_deck("header.spice", "cells.spice", -8, 15.0)
+    lines = deck.splitlines()
+    assert ".param code=-8" in lines
+    assert lines[lines.index(".control") + 1] == "set tc_step = 15"
+    default = bench.tc_deck("header.spice", "cells.spice", 0).splitlines()
+    assert not any(line.startswith("set tc_step =") for line in default)

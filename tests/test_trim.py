@@ -46,13 +46,13 @@ def test_measure_keeps_the_nearest_code(scripts, order):
 
 @pytest.mark.parametrize("codes, vref, kept, room", [
     ([6, 7], [0.499, 0.501], 6, 1),
-    ([-8, -7], [0.501, 0.499], -7, 1),
+    ([-8, -7], [0.499, 0.501], -7, 1),
     ([-1, 0], [0.4992, 0.5008], 0, 7),
     ([0, 1], [0.4992, 0.5008], 0, 7),
 ])
 def test_tie_goes_to_the_code_nearer_zero(scripts, codes, vref, kept, room):
-    # every other code far from 0.500 V
-    line = {"code": CODES.astype(float), "vref": np.where(CODES < codes[0], 0.45, 0.55)}
+    # every other code far from 0.500 V, VREF rising with the code
+    line = {"code": CODES.astype(float), "vref": np.where(CODES < codes[0], 0.45, 0.55) + 1e-4 * CODES}
     line["vref"][np.isin(CODES, codes)] = vref
     assert scripts.vref_trim.nearest_code(line["code"], line["vref"]) == kept
     figures, _ = scripts.vref_trim.measure(line, sweep_at(kept, 0.5))
@@ -97,7 +97,7 @@ def test_a_code_that_is_not_nearest_fails(scripts):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda line, sweep: line.update(code=line["code"][:-1], vref=line["vref"][:-1]), "once each"),
+    (lambda line, sweep: line.update(code=line["code"][:-1], vref=line["vref"][:-1]), "without code \\+7"),
     (lambda line, sweep: line.update(code=np.where(CODES == 3, 2.0, CODES)), "once each"),
     (lambda line, sweep: sweep.pop("vref"), "missing vector vref"),
     (lambda line, sweep: sweep.update(code=np.where(TEMPERATURES > 50, -1.0, -2.0)), "one code"),
@@ -170,3 +170,54 @@ def test_log_must_show_every_temperature():
     bench.check_temperatures("\n".join(lines + swept), TEMPERATURES)
     with pytest.raises(bench.BenchError, match="27 C"):
         bench.check_temperatures("\n".join(lines * 2), TEMPERATURES)
+
+
+def walk(untrimmed, step, codes):
+    codes = np.asarray(codes, dtype=float)
+    return {"code": codes, "vref": untrimmed + step * codes}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_walk_with_the_range_ends_keeps_the_nearest(scripts, order):
+    # the deck's order: code 0, the walk towards 0.500 V until a code lands farther, then the ends
+    line = walk(0.5033, 1.5e-3, [0, -1, -2, -3, -8, 7])
+    if order < 0:
+        line = reversed_data(line)
+    figures, _ = scripts.vref_trim.measure(line, sweep_at(-2, 0.5003))
+    assert figures["trim_code"] == -2
+    assert figures["trim_codes_run"] == 6
+    assert figures["trim_step_mv"] == pytest.approx(1.5)
+    assert figures["vref_code_low_v"] == pytest.approx(0.4913)
+    assert figures["vref_code_high_v"] == pytest.approx(0.5138)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_walk_that_stops_short_fails(scripts, order):
+    # code -2 reads 0.5003 V, so code -3 lies towards 0.500 V and must have run
+    line = walk(0.5033, 1.5e-3, [0, -1, -2, -8, 7])
+    if order < 0:
+        line = reversed_data(line)
+    with pytest.raises(DataError, match="without running code -3"):
+        scripts.vref_trim.measure(line, sweep_at(-2, 0.5003))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vref_falling_with_the_code_fails(scripts, order):
+    line = walk(0.5033, 1.5e-3, [0, -1, -2, -3, -8, 7])
+    line["vref"][line["code"] == -1] = 0.5040
+    if order < 0:
+        line = reversed_data(line)
+    with pytest.raises(DataError, match="does not rise"):
+        scripts.vref_trim.measure(line, sweep_at(-2, 0.5003))
+
+
+@pytest.mark.parametrize("codes, message", [
+    ([0, -1, -2, -3, -9, 7], "outside"),
+    ([0, -1, -2, -3, -8, 8], "outside"),
+    ([0, -1, -2.5, -3, -8, 7], "whole codes"),
+    ([0, -1, -2, -3, -2, -8, 7], "whole codes once each"),
+    ([1, -1, -2, -3, -8, 7], "without code \\+0"),
+])
+def test_bad_code_lists_fail(scripts, codes, message):
+    with pytest.raises(DataError, match=message):
+        scripts.vref_trim.measure(walk(0.5033, 1.5e-3, codes), sweep_at(-2, 0.5003))
