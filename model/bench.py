@@ -33,10 +33,10 @@ OFFSET_CLAMP = 20e-3
 TEMPERATURE_LOW = -40.0
 TEMPERATURE_HIGH = 125.0
 TEMPERATURE_STEP = 5.0
-# the transistors at the end codes run on every third temperature of the grid: the swing from
-# code 0 changes smoothly with temperature, and each of those runs costs about a minute with
-# every leaf drawn
-TRIM_TEMPERATURE_STEP = 15.0
+# the transistor runs take every third temperature of the model's grid: each costs about a minute
+# with every leaf drawn, and over the three corners the coarse grid moved vref_err_mv by at most
+# 0.002 mV and the transistors' TC by at most 0.02 ppm/C
+TRANSISTOR_TEMPERATURE_STEP = 15.0
 NGSPICE_MINUTES = 10
 
 # the Verilog-A and fit.py evaluate the same equations; more than this means a lost parameter
@@ -97,7 +97,7 @@ def tc_deck(header, netlist, code=0, step=None):
     return command_bench.deck_text(lines, ROOT / "benches", header, netlist)
 
 
-def coarse_grid(temp_c, step=TRIM_TEMPERATURE_STEP):
+def coarse_grid(temp_c, step=TRANSISTOR_TEMPERATURE_STEP):
     # the points of the model's grid that a sweep from its low end in the given step meets
     steps = (temp_c - TEMPERATURE_LOW) / step
     return np.isclose(steps, np.round(steps), rtol=0, atol=1e-9)
@@ -262,7 +262,7 @@ def main():
     if not np.array_equal(temp_c, temperature_grid(behaviour)):
         raise BenchError("the model ran on another temperature grid")
 
-    # code 0 last, so that tc.dat is the tc row's own table
+    # code 0 last, so that tc.dat holds it
     codes = {f"_{name}": code for name, code in TRIM_ENDS.items()} | {"": 0}
     require(behaviour, *(f"vref{name}" for name in codes))
     model = {name: behaviour[f"vref{name}"] for name in codes}
@@ -273,30 +273,25 @@ def main():
     if loaded > EQUATION_TOLERANCE:
         raise BenchError(f"the simulated model is {loaded * 1e6:.3g} uV off its own equations")
 
-    # code 0 on the tc row's grid, the end codes on the coarse one
+    # the transistors on the coarse grid, the model compared at the same temperatures
     coarse = coarse_grid(temp_c)
-    grids = {name: coarse if name else np.ones(temp_c.size, dtype=bool) for name in codes}
     transistors = {}
     for name, code in codes.items():
-        data = transistor_run(directory, header, netlist, name, code, TRIM_TEMPERATURE_STEP if name else None)
-        if not np.array_equal(temp_c[grids[name]], temperature_grid(data, "temperature")):
+        data = transistor_run(directory, header, netlist, name, code, TRANSISTOR_TEMPERATURE_STEP)
+        if not np.array_equal(temp_c[coarse], temperature_grid(data, "temperature")):
             raise BenchError(f"the transistors at code {code} ran on another temperature grid")
-        check_working_point(data["vref"], scale=temp_c[grids[name]])
+        check_working_point(data["vref"], scale=temp_c[coarse])
         transistors[name] = data["vref"]
 
-    np.savetxt(directory / "model.dat", np.column_stack([temp_c, transistors[""], model[""]]), fmt="%.10g",
-               header="temp vref_transistors vref_model", comments="")
     order = ("", "_low", "_high")
-    columns = [temp_c[coarse]] + [values for name in order
-                                  for values in (transistors[name][coarse[grids[name]]], model[name][coarse])]
+    columns = [temp_c[coarse]] + [values for name in order for values in (transistors[name], model[name][coarse])]
     names = " ".join(f"vref_transistors{name} vref_model{name}" for name in order)
-    np.savetxt(directory / "model_trim.dat", np.column_stack(columns), fmt="%.10g", header=f"temp {names}",
-               comments="")
+    np.savetxt(directory / "model.dat", np.column_stack(columns), fmt="%.10g", header=f"temp {names}", comments="")
     (directory / "parameters.json").write_text(json.dumps({"parameters": parameters, "quality": quality},
                                                           indent=1) + "\n")
 
     def error_mv(name):
-        return float(np.max(np.abs(model[name][grids[name]] - transistors[name])) * 1e3)
+        return float(np.max(np.abs(model[name][coarse] - transistors[name])) * 1e3)
 
     figures = {
         "vref_err_mv": error_mv(""),
@@ -306,7 +301,7 @@ def main():
         "vref_low_v": float(np.interp(27.0, temp_c, model["_low"])),
         "vref_high_v": float(np.interp(27.0, temp_c, model["_high"])),
         "vref_tc_ppm": box_tc_ppm(temp_c, model[""]),
-        "transistor_vref_tc_ppm": box_tc_ppm(temp_c, transistors[""]),
+        "transistor_vref_tc_ppm": box_tc_ppm(temp_c[coarse], transistors[""]),
         "equation_err_uv": loaded * 1e6,
         "pnp_fit_rms_mv": max(quality["q1_rms_mv"], quality["q2_rms_mv"]),
         "area_ratio": float(area_ratio(27.0, parameters)),

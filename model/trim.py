@@ -22,7 +22,7 @@ END_CODES = (TRIM_CODES.start, TRIM_CODES.stop - 1)
 SETTLE_MARGIN = 0.25e-3
 WORST_SHARE = 0.012
 
-# model_trim.dat columns, as the model bench writes them on its coarse temperature grid
+# model.dat columns, as the model bench writes them
 COLUMNS = {"": 0, "_low": END_CODES[0], "_high": END_CODES[1]}
 
 
@@ -32,7 +32,12 @@ class StudyError(Exception):
 
 def read_run(run):
     parameters = json.loads((run / "parameters.json").read_text())["parameters"]
-    data = read_table(run / "model_trim.dat")
+    lines = (run / "model.dat").read_text().splitlines()
+    names = lines[0].split()
+    table = np.loadtxt(lines[1:], ndmin=2)
+    if table.shape[1] != len(names):
+        raise ValueError(f"model.dat names {len(names)} columns and holds {table.shape[1]}")
+    data = dict(zip(names, table.T))
 
     # the model's swing from code 0 against the transistors', which the sample's own draws
     # mostly leave out, since the blocks and the transistor run draw their mismatch apart
@@ -41,18 +46,8 @@ def read_run(run):
         model = data[f"vref_model{name}"] - data["vref_model"]
         transistors = data[f"vref_transistors{name}"] - data["vref_transistors"]
         errors[code] = float(np.max(np.abs(model - transistors)))
-    table = read_table(run / "model.dat")
-    transistors = float(np.interp(TRIM_TEMPERATURE, table["temp"], table["vref_transistors"]))
+    transistors = float(np.interp(TRIM_TEMPERATURE, data["temp"], data["vref_transistors"]))
     return parameters, transistors, errors
-
-
-def read_table(path):
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    table = np.loadtxt(lines[1:], ndmin=2)
-    if table.shape[1] != len(names):
-        raise ValueError(f"{path.name} names {len(names)} columns and holds {table.shape[1]}")
-    return dict(zip(names, table.T))
 
 
 def read_samples(folder):

@@ -341,9 +341,7 @@ def test_trim_reads_the_error_of_the_model_swing(tmp_path):
     (run / "parameters.json").write_text(json.dumps({"parameters": ideal_parameters(delta=4e-4)}))
     header = "temp vref_transistors vref_model vref_transistors_low vref_model_low vref_transistors_high vref_model_high"
     rows = [f"{temp:g} 0.501 0.5012 0.488 0.4877 0.514 0.5145" for temp in TEMPERATURE[::3]]
-    (run / "model_trim.dat").write_text("\n".join([header] + rows) + "\n")
-    rows = [f"{temp:g} 0.501 0.5012" for temp in TEMPERATURE]
-    (run / "model.dat").write_text("\n".join(["temp vref_transistors vref_model"] + rows) + "\n")
+    (run / "model.dat").write_text("\n".join([header] + rows) + "\n")
     samples, transistors, errors, missing = trim.read_samples(tmp_path)
     assert missing == [] and len(samples) == 1
     assert transistors[0] == pytest.approx(0.501)
