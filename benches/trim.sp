@@ -41,7 +41,7 @@ let more = 1
 * reset reads the netlist again with the new code, and the sample keeps its mismatch draw. It also
 * brings back the corner's .temp, so the deck sets the temperature, and the fallback with it, after
 * each reset. The fallback is the pseudo-transient of tc.sp, here of 100 us, which read within
-* 0.04 uV of the 200 us one at each temperature of the sweep at slow_cold
+* 0.06 uV of the 200 us one at each temperature of the sweep at slow_cold
 while more > 0
   set value = "$&code"
   alterparam code=$value

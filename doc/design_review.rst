@@ -213,10 +213,15 @@ and noise budgets, and T6 and T7 were found while building the trim.
      - moderate
      - ``signoff/pex.toml`` sets ``copy_step`` to 0.1 V (8 points in place of 71) and ``tc_step``
        to 15 C (12 temperatures in place of 34), and CI runs the configurations together; no row or
-       corner is dropped.
+       corner is dropped. With the trim, the trim search walks from code 0 in place of running all
+       sixteen codes, the model bench runs its transistor decks in 15 C steps and
+       ``signoff/tacref.toml`` sets ``copy_step`` to 0.05 V (design notes, CI time over its budget
+       with the trim).
      - the time of ``.ci/run`` on a clean clone
-     - 17.6 minutes (1,053 s) on 8 cores for ``.ci/run`` on a clean clone with an empty HOME, the
-       configurations run together; ``signoff/pex.toml`` takes 10 of them
+     - 17.6 minutes (1,053 s) on 8 cores for ``.ci/run`` on a clean clone with an empty HOME before
+       the trim, ``signoff/pex.toml`` taking 10 of them; 1,277 s with the trim and tacref_rnet
+       drawn; 1,141 s (19.0 minutes) after the three changes, ``signoff/tacref.toml`` taking 904 s
+       on its rows and 218 s on its faults
    * - T1
      - A trim ladder placed between the unchanged R1 and R3 lengthens both strings by 5 to 8%, so
        code 0 would not be the built design.

@@ -64,7 +64,7 @@ low, 1.95 V, 125 C), and the worst value over them is given.
 | startup_enable | at most 20 us | 9.6 us | slow_cold, 125 C |
 | pm_core | at least 45 deg | 55.3 deg | slow_cold |
 | pm_repl | at least 45 deg | 51.1 deg | fast_hot, 5 uA range |
-| model_vref | at most 2 mV | 0.141 mV | slow_cold |
+| model_vref | at most 2 mV | 0.140 mV | slow_cold |
 | vref_tc_typ (stretch) | at most 30 ppm/C | 22.7 ppm/C | tt |
 | psrr_1mhz (stretch) | at least 30 dB | 41.3 dB | slow_cold |
 
@@ -100,13 +100,15 @@ tree's most significant level fed the uninverted bit (func_vref_typ, VREF 0.4876
 
 TRIM3 to TRIM0 carry a two's complement code from -8 to +7, and all pins low is the untrimmed design.
 The code moves OTA1's TA tap along two side ladders of the A string, so a code moves VREF by 1.566
-to 1.569 mV at 27 C and the codes reach -12.7 to +11.6 mV from 0.500 V (trim bench, nominal
-devices, the same run). In 40 mismatch samples at slow_cold the untrimmed VREF at 27 C spreads by
+to 1.569 mV at 27 C on average over the range, and the codes reach -12.7 to +11.6 mV from 0.500 V
+(trim bench, nominal devices, the same run). The search runs code 0, walks one code at a time
+towards 0.500 V until a code lands farther, and runs codes -8 and +7 for the range: 4 to 8 codes a
+sample in place of all sixteen. In 40 mismatch samples at slow_cold the untrimmed VREF at 27 C spreads by
 3.01 mV sigma and the trimmed VREF by 0.46 mV, with codes -4 to +3 in use, and every trimmed sample
 stays within 0.69% of 0.500 V from -40 to 125 C. The trim takes out the offset at 27 C and not the
 slope, so the trimmed samples' TC is 19.3 to 39.4 ppm/C against 22 to 23 ppm/C at code 0 on nominal
-devices. The datasheet tabulates VREF against the code at each corner, and `doc/trim.md` gives the
-model's study at every corner.
+devices. The datasheet tabulates VREF against the codes that the search ran at every corner, and
+`doc/trim.md` gives the model's study at every corner.
 
 `signoff run signoff/pex.toml` runs vref_tc, copy_err_5u and copy_err_20u again with tacref_core
 extracted with wire resistance and the other drawn leaves with capacitance, against the same
@@ -160,8 +162,8 @@ The model bench (`model/bench.py`, a command bench of `signoff/tacref.toml`) fit
 at the run's corner from block runs made through the run's own netlists: the pnp pair of
 tacref_core at two currents, tacref_rnet and tacref_rout over temperature, the core mirror with
 tacref_bias at the fitted branch current, and tacref_ota at the loop's gate voltage. It then runs
-the model and the transistor-level tc deck over -40 to 125 C at codes 0, -8 and +7, and prints the
-largest difference between them at each code (vref_err_mv, vref_err_low_mv, vref_err_high_mv) with
+the model over -40 to 125 C in 5 C steps and the transistor-level tc deck in 15 C steps at codes 0,
+-8 and +7, and prints the largest difference between them at each code (vref_err_mv, vref_err_low_mv, vref_err_high_mv) with
 the model's vref_v and vref_tc_ppm. delta is fitted from tacref_rnet at the three codes.
 
 In the `signoff run signoff/tacref.toml` of the last `.ci/run`, with every leaf extracted with
@@ -170,7 +172,7 @@ capacitance, the model reads:
 | corner | vref_err_mv at codes 0, -8, +7 (at most 2) | VREF at 27 C at codes -8, 0, +7, model | TC, model | TC, transistors |
 |---|---|---|---|---|
 | tt | 0.091, 0.159, 0.126 mV | 0.4877, 0.5002, 0.5112 V | 22.3 ppm/C | 22.7 ppm/C |
-| slow_cold | 0.141, 0.225, 0.201 mV | 0.4881, 0.5006, 0.5116 V | 21.9 ppm/C | 23.0 ppm/C |
+| slow_cold | 0.140, 0.225, 0.201 mV | 0.4881, 0.5006, 0.5116 V | 21.9 ppm/C | 23.0 ppm/C |
 | fast_hot | 0.045, 0.081, 0.043 mV | 0.4873, 0.4999, 0.5108 V | 22.5 ppm/C | 22.0 ppm/C |
 
 The planted fault `tests/faults/q2_unit_unconnected.patch` leaves one unit of Q2 unconnected. The
@@ -187,8 +189,9 @@ The project needs the `signoff` command on the PATH; it is the project's sign-of
 of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run`
 installs the Python packages, netlists the schematics, builds the layout, compiles the model, runs
 `signoff run` on every configuration in `signoff/` (the six leaves, pex and tacref), prints
-`signoff/pending`
-and runs the tests.
+`signoff/pending` and runs the tests. The configurations run together, each on all eight cores,
+and the last run on a clean clone with an empty HOME took 1,141 s (19.0 min) on 8 cores, most of it
+in `signoff/tacref.toml`: 904 s on its rows and 218 s on the planted faults after them.
 
 | configuration | kind | contents |
 |---|---|---|

@@ -76,7 +76,7 @@ The run of signoff/tacref.toml holds startup_time_target, psrr_band, noise_rms a
 | startup_time | at most 20 us | 15.43 us | slow_cold, -40 C | 10.88 to 15.43 over 6 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | startup_release | at most 1 nA | 0.01286 nA | fast_hot, 125 C | 0.004613 to 0.01286 over 3 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | supply_current | at most 100 uA | 47.46 uA | tt, 20 uA range | one figure | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
-| model_vref | at most 2 mV | 0.1415 mV | slow_cold | 0.04546 to 0.1415 over 3 runs | no | model | met |
+| model_vref | at most 2 mV | 0.1397 mV | slow_cold | 0.04544 to 0.1397 over 3 runs | no | model | met |
 | func_vref_typ | 0.495 to 0.505 V | 0.5002 V | tt | one figure | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | func_iout_typ | 0.98 to 1.02 x nominal | 0.9966 x nominal | tt, 20 uA range | 0.9966 to 0.9989 over 2 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | func_vref | 0.48 to 0.52 V | 0.498 V | fast_hot | 0.498 to 0.5002 over 3 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
@@ -104,14 +104,14 @@ The run of signoff/tacref.toml holds startup_time_target, psrr_band, noise_rms a
 | noise_1khz | at most 400 nV/rtHz | 606.5 nV/rtHz | fast_hot | 603.2 to 606.5 over 3 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | open: unmet after the attempts recorded in doc/design_notes.md (output noise): 606.6 nV/rtHz at fast_hot with the tap tree at code 0, every leaf extracted (607.4 before the trim) against 400 nV/rtHz; the flicker noise of the 3.4 um pnp pair of the drawn core sets it, and a scratch core with the 0.68 um pnp units read 292 to 372 nV/rtHz, which needs a new core (pnp array, resistor ratios, start-up replica) |
 | noise_100khz | at most 300 nV/rtHz | 233.3 nV/rtHz | tt | 227.8 to 233.3 over 3 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | pm_core_trim | at least 45 deg | 55.63 deg | slow_cold code=7 | 55.63 to 72.22 over 6 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
-| trim_err | at most 1.02 mV | 0.624 mV | slow_cold | 0.1729 to 0.624 over 3 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
+| trim_err | at most 1.02 mV | 0.6241 mV | slow_cold | 0.1729 to 0.6241 over 3 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | trim_tc | at most 1.2 % | 0.3913 % | fast_hot | 0.2523 to 0.3913 over 3 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | trim_room | at least 1 codes | 7 codes | tt | 7 to 7 over 3 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | mc_trim_err | at most 1.02 mV | 0.7739 mV | slow_cold, sample 13 | 0.0255 to 0.7739 over 40 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | mc_trim_tc | at most 1.2 % | 0.6916 % | slow_cold, sample 6 | 0.2036 to 0.6916 over 40 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | mc_trim_room | at least 1 codes | 4 codes | slow_cold, sample 6 | 4 to 7 over 40 runs | no | extracted tacref_core, tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
-| model_vref_trim_low | at most 2 mV | 0.2245 mV | slow_cold | 0.08072 to 0.2245 over 3 runs | no | model | met |
-| model_vref_trim_high | at most 2 mV | 0.2005 mV | slow_cold | 0.04329 to 0.2005 over 3 runs | no | model | met |
+| model_vref_trim_low | at most 2 mV | 0.2245 mV | slow_cold | 0.0807 to 0.2245 over 3 runs | no | model | met |
+| model_vref_trim_high | at most 2 mV | 0.2005 mV | slow_cold | 0.04317 to 0.2005 over 3 runs | no | model | met |
 
 signoff notes on these rows:
 
@@ -130,7 +130,7 @@ The other checks of the same run:
 | reference | n/a | no Liberty is given, and [[spec]] rows judge the model: tacref is an analog bias reference with no logic; its [[spec]] rows judge the transistor netlist (extracted where drawn) and the Verilog-A model |
 | rebuilt | n/a | no [[rebuilt]] view is listed |
 | goals | n/a | no [[goal]] has a bound |
-| faults | pass | trim_msb_uninverted: caught by spec:func_vref_typ: 0.487641 V (at least 0.495, at most 0.505) at tt; ota2_inputs_swapped: caught by spec:copy_err_5u: 99.9999 % (at most 0.5) at slow_cold range=0; 3 values from 2.7252 to 100, 3 outside; q2_unit_unconnected: caught by spec:model_tc: 102.2 ppm/C (at most 60) at fast_hot; 3 values from 101.18 to 102.2, 3 outside |
+| faults | pass | trim_msb_uninverted: caught by spec:func_vref_typ: 0.487641 V (at least 0.495, at most 0.505) at tt; ota2_inputs_swapped: caught by spec:copy_err_5u: 99.9999 % (at most 0.5) at slow_cold range=0; 3 values from 2.2533 to 100, 3 outside; q2_unit_unconnected: caught by spec:model_tc: 102.2 ppm/C (at most 60) at fast_hot; 3 values from 101.18 to 102.2, 3 outside |
 
 ### signoff/pex.toml
 
@@ -139,6 +139,10 @@ The other checks of the same run:
 | vref_tc | at most 60 ppm/C | 22.08 ppm/C | fast_hot | 21.5 to 22.08 over 3 runs | no | extracted tacref_core (RC), tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | copy_err_5u | at most 0.5 % | 0.01106 % | slow_cold, 5 uA range | 0.003792 to 0.01106 over 3 runs | no | extracted tacref_core (RC), tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | copy_err_20u | at most 0.5 % | 0.09796 % | fast_hot, 20 uA range | 0.06302 to 0.09796 over 3 runs | no | extracted tacref_core (RC), tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
+
+signoff notes on these rows:
+
+- bench tc: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 
 The other checks of the same run:
 
@@ -317,25 +321,12 @@ The other checks of the same run:
 
 ## Trim
 
-TRIM3 to TRIM0 carry a two's complement code, and all pins low (code 0) is the untrimmed design. The table gives VREF at 27 C against the code on nominal devices, from the trim bench of signoff run signoff/tacref.toml, extracted layout (C). A code moves VREF by 1.566 to 1.569 mV, and codes -8 to +7 reach -12.7 to +11.6 mV from 0.500 V. Over the 40 mismatch samples at slow_cold of the same run, VREF at 27 C spreads by 3.01 mV sigma untrimmed (-5.15 to +6.74 mV) and by 0.46 mV trimmed (-0.77 to +0.72 mV), with codes -4 to +3 in use, and every trimmed sample stays within 0.69% of 0.500 V from -40 to 125 C.
+TRIM3 to TRIM0 carry a two's complement code, and all pins low (code 0) is the untrimmed design. The table gives VREF at 27 C against the code on nominal devices, from the trim bench of signoff run signoff/tacref.toml, extracted layout (C), at the codes that its search ran at every corner. A code moves VREF by 1.566 to 1.569 mV on average over the range, and codes -8 to +7 reach -12.7 to +11.6 mV from 0.500 V. Over the 40 mismatch samples at slow_cold of the same run, VREF at 27 C spreads by 3.01 mV sigma untrimmed (-5.15 to +6.74 mV) and by 0.46 mV trimmed (-0.77 to +0.72 mV), with codes -4 to +3 in use, and every trimmed sample stays within 0.69% of 0.500 V from -40 to 125 C.
 
 | code | VREF at tt | VREF at slow_cold | VREF at fast_hot |
 |---|---|---|---|
 | -8 | 0.48764 V | 0.48805 V | 0.48728 V |
-| -7 | 0.48921 V | 0.48962 V | 0.48885 V |
-| -6 | 0.49078 V | 0.49120 V | 0.49042 V |
-| -5 | 0.49235 V | 0.49277 V | 0.49199 V |
-| -4 | 0.49392 V | 0.49434 V | 0.49356 V |
-| -3 | 0.49549 V | 0.49591 V | 0.49513 V |
-| -2 | 0.49706 V | 0.49748 V | 0.49669 V |
-| -1 | 0.49863 V | 0.49905 V | 0.49826 V |
 | +0 | 0.50019 V | 0.50062 V | 0.49983 V |
-| +1 | 0.50176 V | 0.50218 V | 0.50139 V |
-| +2 | 0.50333 V | 0.50375 V | 0.50296 V |
-| +3 | 0.50489 V | 0.50532 V | 0.50452 V |
-| +4 | 0.50646 V | 0.50689 V | 0.50609 V |
-| +5 | 0.50802 V | 0.50845 V | 0.50765 V |
-| +6 | 0.50958 V | 0.51002 V | 0.50921 V |
 | +7 | 0.51115 V | 0.51158 V | 0.51078 V |
 
 ## Open items
@@ -350,7 +341,6 @@ These items of signoff/pending are the project's own.
 | pex_leaves_rc | signoff/pex.toml keeps tacref_ota, tacref_startup and tacref_bias extracted with capacitance only, against the plan's wire resistance for every leaf with MOS: with tacref_bias's wire resistance every operating point of ngspice lands in the core's second DC solution (G near 0.14 V, VREF 1.43 V) from the node sets, and with tacref_ota's and tacref_startup's each operating point of the tc and copy decks took about a minute, which puts signoff/pex.toml past the CI budget; their wires carry under 100 ohm on the analog nets of tacref_bias and 3.7 kohm on EN |
 | macro | the whole macro (layout/tacref.tcl, its LEF, its configuration of kind analog and the extracted top level) is not built yet; spice/tacref.spice still carries estimated wire loads between the leaves |
 | itrim | the 5-bit output current trim (ITRIM[4:0], each output unit's trim finger, tacref_itrim, its search and rows) is not built yet; it follows the macro |
-| ci_time | .ci/run took 1,277 s (21.3 min) on 8 cores on a clean clone with an empty HOME, over the 20 min budget; signoff/tacref.toml sets the time, and its trim bench, 40 samples at slow_cold at about 50 s each with every leaf extracted, runs last |
 | tool_rc_extraction | tool: with parasitics = "rc" Magic's resistance extraction gives tacref_core 9,333 resistors, 8,595 of them on VDD from 1 ohm to 1e14 ohm (the n-well as a mesh); every operating point then needs gmin stepping and costs about a minute with the drawn amplifier and start-up also extracted with resistance, so signoff/tacref.toml extracts every leaf with "c", and signoff/pex.toml holds vref_tc, copy_err_5u and copy_err_20u on the resistance extraction against the same limits with 12 temperatures and 8 output points |
 | tool_sim_row_corners | tool: signoff sim judges every row of a bench at the corner it runs, rows stated at tt alone included (func_iout_typ reads missed at slow_cold in make mc, 0.905 against 0.98), so make mc does not use the exit status of its VREF spread run and fails only when that run prints no sigma of VREF; signoff run judges each row at its own corners only |
 

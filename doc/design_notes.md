@@ -1007,18 +1007,25 @@ of R1B and R2 by name included, so release_share reads lower (0.71 against 0.75 
 the same circuit.
 
 The trim search bench (`benches/trim.py`, a command bench through the run's header and netlists)
-steps the code from -8 to +7 at 27 C with alterparam and reset, keeps the code nearest 0.500 V, and
-sweeps -40 to 125 C in 15 C steps at that code, in one ngspice run so that a sample keeps its
-mismatch. Each reset brings back the corner's temperature, so the deck sets 27 C after each one and
-the bench checks the analysis temperatures in the log. In the same run, on nominal devices, every
-corner keeps code 0 (VREF 0.17 to 0.62 mV from 0.500 V), a code moves VREF by 1.566 to 1.569 mV, and
-VREF stays within 0.39% of 0.500 V from -40 to 125 C. Over the 40 samples at slow_cold the untrimmed
-VREF at 27 C spreads by 3.01 mV sigma (-5.2 to +6.7 mV), the trimmed VREF by 0.46 mV (-0.77 to
-+0.72 mV) with codes -4 to +3, at least four codes short of either end, and the worst sample stands
-0.69% from 0.500 V over temperature. At the kept code their TC by the box method over the sweep's
-twelve temperatures is 19.3 to 39.4 ppm/C (28.4 ppm/C on average), against 22.0 to 23.0 ppm/C on
-nominal devices at code 0: the trim takes out the offset at 27 C, not the slope that the mismatch
-leaves. The untrimmed TC of the same samples is not measured on transistors.
+searches the code at 27 C as a tester would: code 0 first, then one code at a time in the direction
+that brings VREF nearer 0.500 V until a code lands farther than the one before it, then codes -8 and
++7 for the range and the mean step where the walk did not reach them. Each code is set with
+alterparam and reset. It then sweeps -40 to 125 C in 15 C steps at the kept code, all in one
+ngspice run so that a sample keeps its mismatch. Each reset brings back the corner's temperature,
+so the deck sets 27 C after each one and the bench checks the analysis temperatures in the log.
+VREF rises with the code, so the kept code is the nearest of all sixteen once its neighbour towards
+0.500 V has run and lies no nearer; `meas/vref_trim.py` checks both, and fails the run if VREF
+falls from one code searched to the next. In the run of `.ci/run` at commit 05a433f (extracted
+leaves), on nominal devices every corner keeps code 0 (VREF 0.17 to 0.62 mV from 0.500 V), a code
+moves VREF by 1.566 to 1.569 mV on average over the range, and VREF stays within 0.39% of 0.500 V
+from -40 to 125 C. Over the 40 samples at slow_cold the search ran 4 to 8 codes (5.6 on average),
+the untrimmed VREF at 27 C spreads by 3.01 mV sigma (-5.2 to +6.7 mV), the trimmed VREF by 0.46 mV
+(-0.77 to +0.72 mV) with codes -4 to +3, at least four codes short of either end, and the worst
+sample stands 0.69% from 0.500 V over temperature. These are the figures that the earlier search of
+all sixteen codes gave on the same samples. At the kept code their TC by the box method over the
+sweep's twelve temperatures is 19.3 to 39.4 ppm/C (28.4 ppm/C on average), against 22.0 to
+23.0 ppm/C on nominal devices at code 0: the trim takes out the offset at 27 C, not the slope that
+the mismatch leaves. The untrimmed TC of the same samples is not measured on transistors.
 
 `model/tacref.va` takes TRIM3 to TRIM0, each read at half the supply like EN and RANGE, as a two's
 complement code, and moves the A tap to tap_a + code x delta inside the equations that carry
@@ -1029,7 +1036,10 @@ mismatch into a step this small. It reads 444 ppm of the string per code at tt a
 from -40 to 125 C. With every leaf drawn (`signoff sim signoff/tacref.toml model --corner
 tt,slow_cold,fast_hot`) the model follows the transistors over temperature within 0.05 to
 0.14 mV at code 0, 0.08 to 0.22 mV at code -8 and 0.04 to 0.20 mV at code +7 (rows model_vref,
-model_vref_trim_low and model_vref_trim_high, at most 2 mV). The swing from code 0 to code -8 is
+model_vref_trim_low and model_vref_trim_high, at most 2 mV). The bench now runs the transistors'
+tc deck in 15 C steps at each code, against the model's 5 C grid at the same temperatures; on the
+run with both grids the coarse one moved vref_err_mv by at most 0.002 mV and the transistors' TC by
+at most 0.02 ppm/C, and the end codes' figures not at all. The swing from code 0 to code -8 is
 1.17 times its 27 C value at -40 C and 0.75 times at 125 C on the transistors, and 1.17 and 0.74
 times in the model.
 
@@ -1115,6 +1125,26 @@ release_share row, which states the 10 us ramp; the case stays listed. At -40 C 
 
 The spread run at slow_cold gives a sigma of 3.72 mV over the 200 seeds, and VREF from 0.4932 to
 0.5131 V.
+
+## CI time over its budget with the trim
+
+With the trim and tacref_rnet drawn, `.ci/run` on a clean clone with an empty HOME took 1,277 s on
+8 cores against the 20 min budget. signoff gives each configuration all eight cores, runs the rows
+of `signoff/tacref.toml` in the file's order and its planted faults after them, and that
+configuration sets the time: its rows end last, with the trim search's 40 samples at slow_cold as
+the last jobs, and the faults take another four minutes, most of it in the model bench that judges
+the fault with one unit of Q2 unconnected.
+
+| attempt | change | result |
+|---|---|---|
+| 1 | trim search: code 0, a walk towards 0.500 V and the two range ends in place of all sixteen codes, and a 100 us fallback pseudo-transient in place of 200 us; the model bench's end codes in 15 C steps | a sample at slow_cold in 22 to 42 s on one core of eight busy ones against about 70 s; the same kept codes and figures; `.ci/run` 1,180 s (commit 53a6510) |
+| 2 | codes set through the gains of the pin drivers with alter, without reset, and a fallback without source stepping | 3 of 8 samples at slow_cold failed: one fallback stopped with a time step too small and two ran past the bench's 10 min from the first operating point; dropped, the search keeps alterparam and reset |
+| 3 | the model bench's transistor runs at code 0 also in 15 C steps, and the copy deck in 0.05 V steps (15 output levels) in place of 0.02 V; the copy rows read the same to 0.00001% of IOUT on the 0.1 V subset of the 36 levels, and the worst of each row lies at an end of the node's range | the model bench at slow_cold in 93 s against 207 s; `.ci/run` 1,141 s, 19.0 min (commit 05a433f), with 904 s on the rows of `signoff/tacref.toml` and 218 s on its faults |
+
+At the four points of the trim bench's sweep at slow_cold that took the fallback, the 100 us
+pseudo-transient read within 0.06 uV of the 200 us one. A fallback entered without the failed
+source stepping before it lands up to 8 uV from one entered after it at the same points, under 1% of
+a code's step; the bench keeps ngspice's order, as the tc deck does.
 
 ## Measurement traps
 
