@@ -221,7 +221,8 @@ and noise budgets, and T6 and T7 were found while building the trim.
      - 17.6 minutes (1,053 s) on 8 cores for ``.ci/run`` on a clean clone with an empty HOME before
        the trim, ``signoff/pex.toml`` taking 10 of them; 1,277 s with the trim and tacref_rnet
        drawn; 1,141 s (19.0 minutes) after the three changes, ``signoff/tacref.toml`` taking 904 s
-       on its rows and 218 s on its faults
+       on its rows and 218 s on its faults, and 1,081 s (18.0 minutes) on the next run of the same
+       benches
    * - T1
      - A trim ladder placed between the unchanged R1 and R3 lengthens both strings by 5 to 8%, so
        code 0 would not be the built design.

@@ -140,10 +140,6 @@ The other checks of the same run:
 | copy_err_5u | at most 0.5 % | 0.01106 % | slow_cold, 5 uA range | 0.003792 to 0.01106 over 3 runs | no | extracted tacref_core (RC), tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 | copy_err_20u | at most 0.5 % | 0.09796 % | fast_hot, 20 uA range | 0.06302 to 0.09796 over 3 runs | no | extracted tacref_core (RC), tacref_ota, tacref_rnet, tacref_rout, tacref_bias and tacref_startup (C) | met |
 
-signoff notes on these rows:
-
-- bench tc: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-
 The other checks of the same run:
 
 | check | status | items |
@@ -337,7 +333,7 @@ These items of signoff/pending are the project's own.
 |---|---|
 | trim_tap_leakage | the tap tree draws 0.35 nA from the selected ladder node at ff, 1.95 V and 125 C (schematic, the junction currents of the gates on the path) against the budget's 100 pA; it moves VREF by an estimated 35 uV, and narrower nfets that would cut it raise the gates' resistance at ss, 1.5 V and -40 C |
 | crossing_iout_ss_res_low | IOUT reads 1.207 of nominal at ss with low resistance, 1.5 V and -40 C (make crossings, schematic) against the 0.8 to 1.2 of func_iout; the untrimmed current follows the sheet resistance, and the spread of 0.817 to 1.207 over the crossings cannot be centred without leaving func_iout_typ at 0.983 against 0.98 |
-| crossing_ramp_1ms_release | on a 1 ms supply ramp the injector lets go at 0.40 to 0.47 of the final branch current at 125 C over 120 seeds at tt, slow_cold and fast_hot (make crossings, schematic, with the 10.5 pF VREF filter and the strong injector), under the 0.5 that release_share asks of the 10 us ramp; every one of the 280 sample runs of the ramp part starts and holds VREF within 1.93% |
+| crossing_ramp_1ms_release | on a 1 ms supply ramp the injector lets go at 0.40 to 0.47 of the final branch current at 125 C over 120 seeds at tt, slow_cold and fast_hot (make crossings, schematic, with the tap tree at code 0), under the 0.5 that release_share asks of the 10 us ramp; every one of the 280 sample runs of the ramp part starts and holds VREF within 1.78% |
 | pex_leaves_rc | signoff/pex.toml keeps tacref_ota, tacref_startup and tacref_bias extracted with capacitance only, against the plan's wire resistance for every leaf with MOS: with tacref_bias's wire resistance every operating point of ngspice lands in the core's second DC solution (G near 0.14 V, VREF 1.43 V) from the node sets, and with tacref_ota's and tacref_startup's each operating point of the tc and copy decks took about a minute, which puts signoff/pex.toml past the CI budget; their wires carry under 100 ohm on the analog nets of tacref_bias and 3.7 kohm on EN |
 | macro | the whole macro (layout/tacref.tcl, its LEF, its configuration of kind analog and the extracted top level) is not built yet; spice/tacref.spice still carries estimated wire loads between the leaves |
 | itrim | the 5-bit output current trim (ITRIM[4:0], each output unit's trim finger, tacref_itrim, its search and rows) is not built yet; it follows the macro |

@@ -1082,7 +1082,7 @@ Four faults were met while drawing it.
 
 ## Crossings and 200 seeds on the final netlists
 
-`make crossings` and `make mc SEEDS=200` were run again on the present schematic netlists, with the
+`make crossings` and `make mc SEEDS=200` were run again on the schematic netlists before the trim, with the
 strong injector, MI at 0.42/14, the comparator at two fingers a device and the 10.5 pF filter. Both
 use the schematic netlists of every leaf, not the drawn ones.
 
@@ -1126,6 +1126,47 @@ release_share row, which states the 10 us ramp; the case stays listed. At -40 C 
 The spread run at slow_cold gives a sigma of 3.72 mV over the 200 seeds, and VREF from 0.4932 to
 0.5131 V.
 
+## Crossings and 200 seeds with the trim
+
+`make mc SEEDS=200` (748 s on 8 cores) and `make crossings` (1,142 s) were run once more at commit
+ceabdc4, with the tap tree in tacref_rnet and the trim pins low (code 0), on the schematic netlists
+of every leaf. Every seed starts and holds VREF within 4% of 0.500 V.
+
+| case | worst vref_dev_pct | least release_margin_mv | t_start_us over the seeds |
+|---|---|---|---|
+| slow_cold (ss, 1.5 V, -40 C) | 2.06 | 34.9 | 15.2 to 15.6 |
+| ss, 1.5 V, 125 C | 1.80 | 78.5 | 16.2 to 17.7 |
+| ff, 1.95 V, -40 C | 1.88 | 33.8 | 10.8 to 11.3 |
+
+The spread run at slow_cold gives a sigma of 3.90 mV over the 200 seeds (3.72 mV before the trim),
+and VREF from 0.4899 to 0.5103 V; vref_sigma (at most 4.2 mV) holds on the schematic too. The
+start-up at slow_cold and -40 C now takes 15.2 to 15.6 us against 13.2 to 14.0 us before the trim,
+as startup_time_target's listed miss at that corner shows on the drawn leaves.
+
+| figure | ff, 1.5 V, 125 C, res low | ss, 1.5 V, -40 C, res low | ff, 1.95 V, 125 C, res high |
+|---|---|---|---|
+| vref_tc_ppm | 22.5 | 22.2 | 23.1 |
+| err_pct, 5 uA | 0.0040 | 0.0004 | 0.0059 |
+| err_pct, 20 uA | 0.178 | 0.115 | 0.048 |
+| ota2_margin_v (least) | 0.050 | 0.094 | 0.090 |
+| dc_db | 81.3 | 94.9 | 81.6 |
+| ac_min_db, 1 kHz to 1 MHz | 35.8 | 32.6 | 37.9 |
+| t_start_us, -40 and 125 C | 13.0, 17.8 | 14.4, 17.1 | 11.3, 15.4 |
+| release_share, -40 and 125 C | 1.07, 0.62 | 1.10, 0.60 | 1.22, 0.70 |
+| release_margin_mv, -40 and 125 C | 35.1, 74.5 | 37.0, 81.3 | 34.6, 39.5 |
+| iout_rel, 5 and 20 uA | 1.091, 1.088 | 1.207, 1.206 | 0.818, 0.817 |
+| pm_deg, core loop | 71.9 | 59.5 | 70.9 |
+| pm_deg, replication loop | 62.2 | 78.3 | 73.9 |
+| vref_err_mv, model | 0.064 | 0.055 | 0.121 |
+
+The misses are those of the run before the trim: IOUT at ss with low resistance reads 1.207 of
+nominal (listed), and the start-up at 125 C takes up to 17.8 us at these crossings, under the 20 us
+of startup_time and over the 15 us budget of startup_time_target. On the 1 ms supply ramp (280
+sample runs) every seed starts and holds VREF within 1.78%; at 125 C the injector lets go at 0.40
+to 0.47 of the final branch current (listed, under release_share's 0.5, which states the 10 us
+ramp), and at -40 C at 0.67 to 0.81. The 1 ms runs print startup_time and the mismatch start-up
+rows as missed, since those rows time the 10 us ramp from its start.
+
 ## CI time over its budget with the trim
 
 With the trim and tacref_rnet drawn, `.ci/run` on a clean clone with an empty HOME took 1,277 s on
@@ -1139,7 +1180,7 @@ the fault with one unit of Q2 unconnected.
 |---|---|---|
 | 1 | trim search: code 0, a walk towards 0.500 V and the two range ends in place of all sixteen codes, and a 100 us fallback pseudo-transient in place of 200 us; the model bench's end codes in 15 C steps | a sample at slow_cold in 22 to 42 s on one core of eight busy ones against about 70 s; the same kept codes and figures; `.ci/run` 1,180 s (commit 53a6510) |
 | 2 | codes set through the gains of the pin drivers with alter, without reset, and a fallback without source stepping | 3 of 8 samples at slow_cold failed: one fallback stopped with a time step too small and two ran past the bench's 10 min from the first operating point; dropped, the search keeps alterparam and reset |
-| 3 | the model bench's transistor runs at code 0 also in 15 C steps, and the copy deck in 0.05 V steps (15 output levels) in place of 0.02 V; the copy rows read the same to 0.00001% of IOUT on the 0.1 V subset of the 36 levels, and the worst of each row lies at an end of the node's range | the model bench at slow_cold in 93 s against 207 s; `.ci/run` 1,141 s, 19.0 min (commit 05a433f), with 904 s on the rows of `signoff/tacref.toml` and 218 s on its faults |
+| 3 | the model bench's transistor runs at code 0 also in 15 C steps, and the copy deck in 0.05 V steps (15 output levels) in place of 0.02 V; the copy rows read the same to 0.00001% of IOUT on the 0.1 V subset of the 36 levels, and the worst of each row lies at an end of the node's range | the model bench at slow_cold in 93 s against 207 s; `.ci/run` 1,141 s, 19.0 min (commit 05a433f), with 904 s on the rows of `signoff/tacref.toml` and 218 s on its faults, and 1,081 s, 18.0 min, on the next run with the same benches (commit ceabdc4, 867 s and 196 s) |
 
 At the four points of the trim bench's sweep at slow_cold that took the fallback, the 100 us
 pseudo-transient read within 0.06 uV of the 200 us one. A fallback entered without the failed
