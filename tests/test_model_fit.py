@@ -269,19 +269,13 @@ def test_block_fit_reads_back_eight_units(write_wrdata):
     assert quality["q2_rms_mv"] < 1e-6
 
 
-def test_block_fit_fails_on_a_missing_vector(write_wrdata):
+# a block vector, and the tap of an end code
+@pytest.mark.parametrize("missing", ["r2", "tap_a_low"])
+def test_block_fit_fails_on_a_missing_vector(write_wrdata, missing):
     columns = block_columns()
-    del columns["r2"]
+    del columns[missing]
     data = read_wrdata(write_wrdata("blocks.dat", columns))
-    with pytest.raises(DataError, match="r2"):
-        bench.fit_blocks(data)
-
-
-def test_block_fit_fails_without_an_end_code(write_wrdata):
-    columns = block_columns()
-    del columns["tap_a_low"]
-    data = read_wrdata(write_wrdata("blocks.dat", columns))
-    with pytest.raises(DataError, match="tap_a_low"):
+    with pytest.raises(DataError, match=missing):
         bench.fit_blocks(data)
 
 
