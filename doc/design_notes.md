@@ -1141,7 +1141,11 @@ of every leaf. Every seed starts and holds VREF within 4% of 0.500 V.
 The spread run at slow_cold gives a sigma of 3.90 mV over the 200 seeds (3.72 mV before the trim),
 and VREF from 0.4899 to 0.5103 V; vref_sigma (at most 4.2 mV) holds on the schematic too. The
 start-up at slow_cold and -40 C now takes 15.2 to 15.6 us against 13.2 to 14.0 us before the trim,
-as startup_time_target's listed miss at that corner shows on the drawn leaves.
+as startup_time_target's listed miss at that corner shows on the drawn leaves. The fourth end,
+ff with 1.95 V and 125 C, has no mismatch row, so 40 samples were run there on the drawn leaves
+extracted with capacitance (`signoff sim signoff/tacref.toml startup --corner fast_hot --samples
+40`, commit febf11e): every sample holds VREF within 1.35%, starts
+in 11.7 to 14.4 us and releases at 0.68 to 0.80 of the final branch current.
 
 | figure | ff, 1.5 V, 125 C, res low | ss, 1.5 V, -40 C, res low | ff, 1.95 V, 125 C, res high |
 |---|---|---|---|
